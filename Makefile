@@ -1,0 +1,47 @@
+CORNER ?= tt
+VIN ?= 0.50
+CONFIG ?= 0
+PYTHON ?= python3
+SIGNOFF ?= signoff
+export TMPDIR ?= /tmp
+
+cells := $(wildcard cells/*.sch)
+netlists := $(patsubst cells/%.sch,build/netlist/%.spice,$(cells))
+
+.PHONY: all netlist rtl sim clock detector step pump_cell signoff unit rtl-test test pending clean
+
+all: netlist rtl
+
+netlist: $(netlists)
+
+build/netlist/%.spice: cells/%.sch tools/netlist.sh
+	bash tools/netlist.sh $<
+
+rtl:
+	bash tools/build_rtl.sh
+
+# whole circuit into 150 kOhm and 100 pF, from near its operating point
+sim: all
+	$(SIGNOFF) sim signoff/yerlo.toml whole --corner $(CORNER) --at vin=$(VIN) \
+	  --at iload=0 --at rload=150k --at config=$(CONFIG) --out build/sim/$(CORNER)
+
+clock detector step pump_cell: all
+	$(SIGNOFF) sim signoff/yerlo.toml $@ --corner $(CORNER) --out build/sim/$@-$(CORNER)
+
+signoff: all
+	$(SIGNOFF) run signoff/yerlo.toml
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+rtl-test:
+	bash tests/rtl/run.sh
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test:
+	bash tools/test.sh
+
+clean:
+	rm -rf build

@@ -1,0 +1,52 @@
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, "tools")
+import measure  # noqa: E402
+
+STEP_AT = 1e-6
+SETTLED_OVER = 10e-6
+SNAPSHOT_AT = 10e-6
+
+
+def lowest_clock(t, clock, level, start, stop):
+    edges = measure.crossings(t, clock, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 2:
+        raise measure.MeasureError(f"fewer than two clock edges between {start:g} and {stop:g}")
+    return 1 / float(np.max(np.diff(edges)))
+
+
+def figures(data):
+    t = data["time"]
+    vout = data["v(vout)"]
+    t90 = measure.settle_time(t, vout, 0.9, STEP_AT, t[-1] - SETTLED_OVER)
+    settled = measure.average(t, vout, t[-1] - SETTLED_OVER, t[-1])
+    snapshot = STEP_AT + SNAPSHOT_AT
+    vin = float(np.interp(snapshot, t, data["vpin"]))
+    first_edge = measure.crossings(t, data["ck"], vin / 2, "rise")
+    first_edge = first_edge[first_edge > STEP_AT]
+    if len(first_edge) == 0:
+        raise measure.MeasureError("the clock never starts")
+    return {
+        "t90_us": t90 * 1e6,
+        "vout_settled": settled,
+        "first_clock_us": (first_edge[0] - STEP_AT) * 1e6,
+        "vpin_10us": vin,
+        "iin_10us_ua": measure.average(t, data["iin"], snapshot - 1e-6, snapshot + 1e-6) * 1e6,
+        "vout_10us": float(np.interp(snapshot, t, vout)),
+        "vosc_min_mv": float(np.min(data["vosc"][(t > first_edge[0]) & (t < STEP_AT + t90)])) * 1e3,
+        "fclk_min_mhz": lowest_clock(t, data["ck"], vin / 2, first_edge[0], STEP_AT + t90) / 1e6,
+    }
+
+
+def main():
+    data = measure.load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "step.txt"))
+    for name, value in figures(data).items():
+        measure.emit(name, value)
+
+
+if __name__ == "__main__":
+    measure.main(main)

@@ -1,0 +1,44 @@
+import os
+import sys
+
+sys.path.insert(0, "tools")
+import measure  # noqa: E402
+
+# measured over the last whole clock periods of the run
+WINDOW = 8e-6
+
+# the controller's post-route power estimate; the plan's budget stands in until the flow gives its own
+CONTROLLER_ESTIMATE_W = 0.5e-6
+
+
+def figures(data):
+    t = data["time"]
+    vin = measure.average(t, data["vpin"], t[-1] - WINDOW, t[-1])
+    start, stop = measure.whole_periods(t, data["ck"], vin / 2, t[-1] - WINDOW, t[-1])
+    vout = measure.average(t, data["v(vout)"], start, stop)
+    p_in = measure.average(t, data["vpin"] * data["iin"], start, stop)
+    p_out = measure.average(t, data["v(vout)"] * data["iout"], start, stop)
+    middle = (start + stop) / 2
+    drift = measure.average(t, data["v(vout)"], middle, stop) - measure.average(t, data["v(vout)"], start, middle)
+    result = {
+        "vout": vout,
+        "vin_pin": vin,
+        "pin_uw": (p_in + CONTROLLER_ESTIMATE_W) * 1e6,
+        "pout_uw": p_out * 1e6,
+        "ripple_mv": measure.peak_to_peak(t, data["v(vout)"], start, stop) * 1e3,
+        "fclk_mhz": measure.frequency(t, data["ck"], vin / 2, start, stop) / 1e6,
+        "vout_drift_mv": drift * 1e3,
+    }
+    if p_out > 0:
+        result["pce_pct"] = 100 * p_out / (p_in + CONTROLLER_ESTIMATE_W)
+    return result
+
+
+def main():
+    data = measure.load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "whole.txt"))
+    for name, value in figures(data).items():
+        measure.emit(name, value)
+
+
+if __name__ == "__main__":
+    measure.main(main)

@@ -1,0 +1,122 @@
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import measure  # noqa: E402
+
+
+def post(name):
+    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, "benches", "post", name + ".py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def clock(t, frequency, high):
+    return np.where((t * frequency) % 1.0 < 0.5, high, 0.0)
+
+
+def run_post(name, folder):
+    return subprocess.run([sys.executable, os.path.join("benches", "post", name + ".py")], cwd=ROOT,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+
+
+# whole circuit
+
+def whole_record(vin=0.5, iin=30e-6, vout=1.45, iout=10e-6, frequency=1.0e6, ripple=0.02):
+    t = np.arange(0, 20e-6, 2e-9)
+    return {
+        "time": t,
+        "vpin": np.full_like(t, vin),
+        "iin": np.full_like(t, iin),
+        "v(vout)": vout + ripple / 2 * np.sin(2 * math.pi * frequency * t),
+        "iout": np.full_like(t, iout),
+        "ck": clock(t, frequency, vin),
+    }
+
+
+def test_whole_known_record():
+    found = post("whole").figures(whole_record())
+    assert found["vout"] == pytest.approx(1.45, abs=1e-4)
+    assert found["pin_uw"] == pytest.approx(15.5, rel=1e-3)
+    assert found["pce_pct"] == pytest.approx(100 * 14.5 / 15.5, rel=1e-3)
+    assert found["fclk_mhz"] == pytest.approx(1.0, rel=1e-3)
+    assert found["ripple_mv"] == pytest.approx(20, rel=0.01)
+
+
+def test_whole_pce_follows_input_current():
+    low = post("whole").figures(whole_record(iin=30e-6))["pce_pct"]
+    high = post("whole").figures(whole_record(iin=60e-6))["pce_pct"]
+    assert high == pytest.approx(100 * 14.5 / 30.5, rel=1e-3)
+    assert low > 1.9 * high
+
+
+def test_whole_no_load_gives_no_pce():
+    found = post("whole").figures(whole_record(iout=0.0))
+    assert "pce_pct" not in found
+    assert found["pin_uw"] == pytest.approx(15.5, rel=1e-3)
+
+
+def test_whole_without_clock_fails():
+    record = whole_record()
+    record["ck"] = np.zeros_like(record["time"])
+    with pytest.raises(measure.MeasureError):
+        post("whole").figures(record)
+
+
+def test_whole_missing_record_fails(tmp_path):
+    result = run_post("whole", tmp_path)
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+
+
+def test_whole_garbled_record_fails(tmp_path):
+    (tmp_path / "whole.txt").write_text("time vpin iin\n0 0.5 1e-6\n1e-6 0.5 x\n2e-6 0.5 1e-6\n")
+    result = run_post("whole", tmp_path)
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+
+
+# start-up step
+
+def step_record(tau=8e-6, final=1.2, delay=2e-6, frequency=1.0e6):
+    t = np.arange(0, 80e-6, 5e-9)
+    rise = np.clip(t - 1e-6 - delay, 0, None)
+    vout = final * (1 - np.exp(-rise / tau))
+    running = t > 1e-6 + 0.5e-6
+    return {
+        "time": t,
+        "vpin": np.where(t > 1e-6, 0.45, 0.0),
+        "iin": np.full_like(t, 20e-6),
+        "v(vout)": vout,
+        "ck": np.where(running, clock(t, frequency, 0.45), 0.0),
+        "vosc": np.where(running, 0.25, 0.0),
+        "run": vout,
+    }
+
+
+def test_step_t90_of_known_exponential():
+    found = post("step").figures(step_record(tau=8e-6, delay=2e-6))
+    assert found["t90_us"] == pytest.approx(2 + 8 * math.log(10), rel=0.01)
+    assert found["vout_settled"] == pytest.approx(1.2, rel=1e-3)
+    assert found["first_clock_us"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_step_t90_scales_with_time_constant():
+    slow = post("step").figures(step_record(tau=8e-6, delay=0.0))["t90_us"]
+    fast = post("step").figures(step_record(tau=4e-6, delay=0.0))["t90_us"]
+    assert slow == pytest.approx(2 * fast, rel=0.02)
+
+
+def test_step_without_clock_fails():
+    record = step_record()
+    record["ck"] = np.zeros_like(record["time"])
+    with pytest.raises(measure.MeasureError):
+        post("step").figures(record)
