@@ -28,10 +28,12 @@ vload vout load 0
 rload load 0 150k
 cload load 0 100p
 
+.tran 5n {tstop} 0 10n uic
+
 .control
 set num_threads=1
 save v(pin) i(vsense) v(vout) v(xdut.ck) v(xdut.xclock.vosc) v(xdut.run)
-tran 5n {tstop} uic
+run
 let vpin = v(pin)
 let iin = i(vsense)
 let ck = v(xdut.ck)

@@ -5,7 +5,8 @@ Yerlo whole circuit at one input voltage and load
 .param config = 0
 .param tstop = 40u
 .param nstage = 'config > 0 ? config : (vin < 0.38 ? 4 : (vin < 0.47 ? 3 : 2))'
-.param vstart = '0.9 * (nstage + 1) * vin'
+* drop across a cell at the load, about 36 kOhm a cell at 0.5 V
+.param drop = 'iload * nstage / 12 * 36k'
 
 .include $ROOT/circuits/yerlo.spice
 .include $ROOT/circuits/array.spice
@@ -36,17 +37,79 @@ bforce_mode1 force_mode1_drive 0 v = {config == 4 ? 1 : 0} * v(vout)
 rforce_mode1 force_mode1_drive force_mode1 10k
 
 * load
+cload vout 0 100p
 vload vout load 0
 iload load 0 {iload}
 rload load 0 {rload}
-cload load 0 100p
 
-.ic v(vout) = {vstart}
+* stage nodes and flying capacitors start near their loaded levels
+.param position1 = '0 - nstage * floor(0 / nstage) + 1'
+.param position2 = '1 - nstage * floor(1 / nstage) + 1'
+.param position3 = '2 - nstage * floor(2 / nstage) + 1'
+.param position4 = '3 - nstage * floor(3 / nstage) + 1'
+.param position5 = '4 - nstage * floor(4 / nstage) + 1'
+.param position6 = '5 - nstage * floor(5 / nstage) + 1'
+.param position7 = '6 - nstage * floor(6 / nstage) + 1'
+.param position8 = '7 - nstage * floor(7 / nstage) + 1'
+.param position9 = '8 - nstage * floor(8 / nstage) + 1'
+.param position10 = '9 - nstage * floor(9 / nstage) + 1'
+.param position11 = '10 - nstage * floor(10 / nstage) + 1'
+.param position12 = '11 - nstage * floor(11 / nstage) + 1'
+.ic v(vout) = 'vin * (nstage + 1) - nstage * drop'
++ v(compensation) = '1k * ((nstage + 1) * iload + 10u)'
++ v(xdut.xdetector.tap_low) = '0.789 * vin' v(xdut.xdetector.tap_high) = '0.638 * vin'
++ v(xdut.xarray.n1) = 'vin * (position1 + 1) - position1 * drop'
++ v(xdut.xarray.o2) = 'vin * (position2 + 1) - position2 * drop'
++ v(xdut.xarray.o3) = 'vin * (position3 + 1) - position3 * drop'
++ v(xdut.xarray.o4) = 'vin * (position4 + 1) - position4 * drop'
++ v(xdut.xarray.n5) = 'vin * (position5 + 1) - position5 * drop'
++ v(xdut.xarray.o6) = 'vin * (position6 + 1) - position6 * drop'
++ v(xdut.xarray.n7) = 'vin * (position7 + 1) - position7 * drop'
++ v(xdut.xarray.o8) = 'vin * (position8 + 1) - position8 * drop'
++ v(xdut.xarray.o9) = 'vin * (position9 + 1) - position9 * drop'
++ v(xdut.xarray.o10) = 'vin * (position10 + 1) - position10 * drop'
++ v(xdut.xarray.n11) = 'vin * (position11 + 1) - position11 * drop'
++ v(xdut.xarray.i3) = 'vin * position3 - (position3 - 1) * drop'
++ v(xdut.xarray.i4) = 'vin * position4 - (position4 - 1) * drop'
++ v(xdut.xarray.i5) = 'vin * position5 - (position5 - 1) * drop'
++ v(xdut.xarray.i7) = 'vin * position7 - (position7 - 1) * drop'
++ v(xdut.xarray.i9) = 'vin * position9 - (position9 - 1) * drop'
++ v(xdut.xarray.i10) = 'vin * position10 - (position10 - 1) * drop'
++ v(xdut.xarray.i11) = 'vin * position11 - (position11 - 1) * drop'
++ v(xdut.xarray.xcell1.top1) = 'vin * position1 - (position1 - 1) * drop'
++ v(xdut.xarray.xcell1.top2) = 'vin * position1 - (position1 - 1) * drop'
++ v(xdut.xarray.xcell2.top1) = 'vin * position2 - (position2 - 1) * drop'
++ v(xdut.xarray.xcell2.top2) = 'vin * position2 - (position2 - 1) * drop'
++ v(xdut.xarray.xcell3.top1) = 'vin * position3 - (position3 - 1) * drop'
++ v(xdut.xarray.xcell3.top2) = 'vin * position3 - (position3 - 1) * drop'
++ v(xdut.xarray.xcell4.top1) = 'vin * position4 - (position4 - 1) * drop'
++ v(xdut.xarray.xcell4.top2) = 'vin * position4 - (position4 - 1) * drop'
++ v(xdut.xarray.xcell5.top1) = 'vin * position5 - (position5 - 1) * drop'
++ v(xdut.xarray.xcell5.top2) = 'vin * position5 - (position5 - 1) * drop'
++ v(xdut.xarray.xcell6.top1) = 'vin * position6 - (position6 - 1) * drop'
++ v(xdut.xarray.xcell6.top2) = 'vin * position6 - (position6 - 1) * drop'
++ v(xdut.xarray.xcell7.top1) = 'vin * position7 - (position7 - 1) * drop'
++ v(xdut.xarray.xcell7.top2) = 'vin * position7 - (position7 - 1) * drop'
++ v(xdut.xarray.xcell8.top1) = 'vin * position8 - (position8 - 1) * drop'
++ v(xdut.xarray.xcell8.top2) = 'vin * position8 - (position8 - 1) * drop'
++ v(xdut.xarray.xcell9.top1) = 'vin * position9 - (position9 - 1) * drop'
++ v(xdut.xarray.xcell9.top2) = 'vin * position9 - (position9 - 1) * drop'
++ v(xdut.xarray.xcell10.top1) = 'vin * position10 - (position10 - 1) * drop'
++ v(xdut.xarray.xcell10.top2) = 'vin * position10 - (position10 - 1) * drop'
++ v(xdut.xarray.xcell11.top1) = 'vin * position11 - (position11 - 1) * drop'
++ v(xdut.xarray.xcell11.top2) = 'vin * position11 - (position11 - 1) * drop'
++ v(xdut.xarray.xcell12.top1) = 'vin * position12 - (position12 - 1) * drop'
++ v(xdut.xarray.xcell12.top2) = 'vin * position12 - (position12 - 1) * drop'
+
+.tran 2n {tstop} 0 10n uic
 
 .control
 set num_threads=1
 save v(pin) i(vsense) v(vout) i(vload) v(xdut.ck)
-tran 2n {tstop} uic
+save v(xdut.run) v(xdut.lo1) v(xdut.lo2) v(xdut.clk) v(xdut.split0) v(xdut.split1) v(xdut.split2) v(xdut.split3)
+save v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.xclock.vosc) v(xdut.phi1) v(xdut.phi2)
+save v(xdut.xarray.o9) v(xdut.xarray.i10) v(xdut.xarray.i9) v(xdut.xarray.o2)
+run
 let vpin = v(pin)
 let iin = i(vsense)
 let iout = i(vload)
@@ -54,5 +117,6 @@ let ck = v(xdut.ck)
 set wr_singlescale
 set wr_vecnames
 wrdata whole.txt vpin iin v(vout) iout ck
+wrdata nodes.txt v(xdut.run) v(xdut.lo1) v(xdut.lo2) v(xdut.clk) v(xdut.split0) v(xdut.split1) v(xdut.split2) v(xdut.split3) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.xclock.vosc) v(xdut.phi1) v(xdut.phi2) v(xdut.xarray.o9) v(xdut.xarray.i10) v(xdut.xarray.i9) v(xdut.xarray.o2)
 .endc
 .end

@@ -1,0 +1,44 @@
+* clock chain across every configuration band
+.param vdd=0.5 vout_rail=1.5
+
+.include $ROOT/circuits/clockgen.spice
+
+* harvester behind 1 kOhm, stepped through the band ends in 20 mV steps or less
+vsrc src 0 PWL(0u 0.36 20u 0.36 20.2u 0.38 32u 0.38 32.2u 0.395 44u 0.395 44.2u 0.36 60u 0.36 60.2u 0.38
++ 72u 0.38 72.2u 0.4 84u 0.4 84.2u 0.42 96u 0.42 96.2u 0.44 108u 0.44 108.2u 0.46 120u 0.46 120.2u 0.48
++ 132u 0.48 132.2u 0.485 144u 0.485 144.2u 0.445 160u 0.445 160.2u 0.46 172u 0.46 172.2u 0.48 184u 0.48
++ 184.2u 0.5 196u 0.5 196.2u 0.52 208u 0.52 208.2u 0.54 220u 0.54 220.2u 0.56 232u 0.56 232.2u 0.58
++ 244u 0.58 244.2u 0.6 256u 0.6 256.2u 0.62 268u 0.62 268.2u 0.64 280u 0.64 280.2u 0.65)
+rsrc src vin 1k
+cpin vin 0 550p
+vclk vin vin_clk 0
+vload vin vin_load 0
+
+* select lines on the output rail; each change makes the new path before it breaks the old
+vrail vout 0 {vout_rail}
+vsel0 sel0 0 PWL(0u 0 144u 0 144.02u {vout_rail})
+vsel1 sel1 0 PWL(0u 0 44u 0 44.02u {vout_rail} 144.5u {vout_rail} 144.52u 0)
+vsel2 sel2 0 PWL(0u {vout_rail} 44.5u {vout_rail} 44.52u 0)
+
+xclk vin_clk vout sel0 sel1 sel2 phi1 phi2 ck 0 clockgen
+
+* twelve cell phase inputs on each line, and the line's wiring
+xn1 q1 phi1 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=12 m=12
+xp1 q1 phi1 vin_load vin_load sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=12 m=12
+xn2 q2 phi2 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=12 m=12
+xp2 q2 phi2 vin_load vin_load sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=12 m=12
+cw1 phi1 0 0.2p
+cw2 phi2 0 0.2p
+
+* start the ring from one forced node rather than from its balanced point
+.ic v(xclk.xring.r1)=0
+
+.control
+set num_threads=1
+save v(src) v(vin) v(sel0) v(sel1) v(sel2) v(ck) v(phi1) v(phi2) v(xclk.vosc) i(vclk) i(vload)
+tran 2n 292u
+set wr_singlescale
+set wr_vecnames
+wrdata clock.txt v(src) v(vin) v(sel0) v(sel1) v(sel2) v(ck) v(phi1) v(phi2) v(xclk.vosc) i(vclk) i(vload)
+.endc
+.end

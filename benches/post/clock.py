@@ -1,0 +1,88 @@
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, "tools")
+import measure
+
+# band ends of each configuration, with the select line that holds it
+BANDS = {"4S": ("sel2", 0.36, 0.395), "3S": ("sel1", 0.36, 0.485), "2S": ("sel0", 0.445, 0.65)}
+LARGEST_STEP = 0.020
+SETTLED_FRACTION = 0.5
+SHORTEST_POINT = 5e-6
+
+
+def plateaus(t, source, selects, rail):
+    """Spans of constant source level and select state, each with its band."""
+    state = np.round(source, 4) * 10 + sum((selects[name] > rail / 2) * 2 ** k for k, name in enumerate(("sel0", "sel1", "sel2")))
+    bounds = np.concatenate(([0], np.nonzero(np.diff(state) != 0)[0] + 1, [len(t)]))
+    spans = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        t0, t1 = t[start], t[stop - 1]
+        if t1 - t0 < SHORTEST_POINT:
+            continue
+        held = [band for band, (line, _, _) in BANDS.items() if selects[line][start] > rail / 2]
+        if len(held) != 1:
+            raise measure.MeasureError(f"{len(held)} select lines high from {t0:g} s")
+        spans.append((held[0], round(float(source[stop - 1]), 4), t0, t1))
+    return spans
+
+
+def check_sweep(points):
+    for band, (_, low, high) in BANDS.items():
+        levels = sorted(level for name, level, _ in points if name == band)
+        if not levels:
+            raise measure.MeasureError(f"no {band} point")
+        if abs(levels[0] - low) > 1e-3 or abs(levels[-1] - high) > 1e-3:
+            raise measure.MeasureError(f"{band} runs {levels[0]:g} to {levels[-1]:g} V, not {low:g} to {high:g} V")
+        if np.max(np.diff(levels), initial=0) > LARGEST_STEP + 1e-6:
+            raise measure.MeasureError(f"{band} steps by more than {LARGEST_STEP * 1e3:g} mV")
+
+
+def main():
+    data = measure.load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "clock.txt"))
+    t = data["time"]
+    pin = data["v(vin)"]
+    rail = float(np.max(data["v(sel0)"]))
+    selects = {name: data[f"v({name})"] for name in ("sel0", "sel1", "sel2")}
+
+    spans = plateaus(t, data["v(src)"], selects, rail)
+    check_sweep([(band, level, None) for band, level, _, _ in spans])
+
+    # vosc first: it reads even where the clock has stopped
+    windows = [(band, level, t1 - SETTLED_FRACTION * (t1 - t0), t1) for band, level, t0, t1 in spans]
+    vosc = [measure.average(t, data["v(xclk.vosc)"], start, stop) for _, _, start, stop in windows]
+    measure.emit("vosc_spread_mv", (max(vosc) - min(vosc)) * 1e3)
+    nearest = min((k for k, window in enumerate(windows) if window[0] == "2S"), key=lambda k: abs(windows[k][1] - 0.5))
+    band, level, start, stop = windows[nearest]
+    print(f"vosc, dead time and currents at the 2S point {level:.3f} V")
+    measure.emit("vosc_mv", vosc[nearest] * 1e3)
+
+    points = []
+    for (band, level, start, stop), held in zip(windows, vosc):
+        half = measure.average(t, pin, start, stop) / 2
+        frequency = measure.frequency(t, data["v(phi1)"], half, start, stop)
+        print(f"point {band} {level:.3f} V: {frequency / 1e6:.3f} MHz, vosc {held * 1e3:.1f} mV")
+        points.append((band, level, dict(start=start, stop=stop, half=half, frequency=frequency)))
+
+    frequencies = [point["frequency"] for _, _, point in points]
+    measure.emit("f_ratio", measure.ratio_highest_lowest(frequencies))
+    measure.emit("f_min_mhz", min(frequencies) / 1e6)
+    measure.emit("f_max_mhz", max(frequencies) / 1e6)
+    for band, (_, low, high) in BANDS.items():
+        for end, level in (("lo", low), ("hi", high)):
+            found = [point for name, at, point in points if name == band and abs(at - level) < 1e-3]
+            measure.emit(f"f_{band.lower()}_{end}_mhz", found[0]["frequency"] / 1e6)
+
+    point = points[nearest][2]
+    window = (point["start"], point["stop"])
+    measure.emit("dead_time_ns", measure.dead_time(t, data["v(phi1)"], data["v(phi2)"], point["half"], *window) * 1e9)
+    clock_current = measure.average(t, data["i(vclk)"], *window)
+    load_current = measure.average(t, data["i(vload)"], *window)
+    measure.emit("i_clockgen_ua", clock_current * 1e6)
+    measure.emit("i_loads_ua", load_current * 1e6)
+    measure.emit("p_050_uw", (clock_current + load_current) * 2 * point["half"] * 1e6)
+
+
+measure.main(main)

@@ -1,0 +1,54 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 -300 0 0 {name=p1 lab=a}
+C {iopin.sym} -200 -330 0 0 {name=p2 lab=b}
+C {ipin.sym} -200 -360 0 0 {name=p3 lab=en}
+C {ipin.sym} -200 -390 0 0 {name=p4 lab=enb}
+C {iopin.sym} -200 -420 0 0 {name=p5 lab=vout}
+C {iopin.sym} -200 -450 0 0 {name=p6 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP
+W=4
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 30 0 1 {name=l7 sig_type=std_logic lab=a}
+C {lab_pin.sym} -20 0 0 0 {name=l8 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 -30 0 1 {name=l9 sig_type=std_logic lab=b}
+C {lab_pin.sym} 20 0 0 1 {name=l10 sig_type=std_logic lab=vout}
+T {n-well on vout: 3 kOhm at VOUT 1.0 V; leak at ff sets the width} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 0 0 0 {name=MN
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 270 -30 0 1 {name=l11 sig_type=std_logic lab=a}
+C {lab_pin.sym} 230 0 0 0 {name=l12 sig_type=std_logic lab=en}
+C {lab_pin.sym} 270 30 0 1 {name=l13 sig_type=std_logic lab=b}
+C {lab_pin.sym} 270 0 0 1 {name=l14 sig_type=std_logic lab=vss}
+T {no overdrive near VOUT: small, body on vss} 290 40 0 0 0.2 0.2 {}
+C {capa.sym} 500 0 0 0 {name=CA m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 500 -30 0 0 {name=l15 sig_type=std_logic lab=a}
+C {lab_pin.sym} 500 30 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {wire load} 520 40 0 0 0.2 0.2 {}

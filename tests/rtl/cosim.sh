@@ -1,0 +1,14 @@
+#!/usr/bin/env bash
+# run the co-simulated controller deck in plain ngspice; fail unless every state matched
+set -euo pipefail
+cd "$(dirname "$0")/../.."
+bash tools/build_rtl.sh
+work=build/rtl/cosim
+mkdir -p "$work"
+
+# plain ngspice does not expand $ROOT, so the deck and its subcircuit are copied with the path filled in
+sed "s|\$ROOT|$PWD|g" circuits/controller.spice > "$work/controller.spice"
+sed "s|\$ROOT/circuits/controller.spice|controller.spice|" tests/cases/controller_cosim.sp > "$work/controller_cosim.sp"
+(cd "$work" && ngspice -b controller_cosim.sp) > "$work/controller_cosim.log" 2>&1 || true
+grep -E '^state at|^most_paths|^fewest_paths|^failures' "$work/controller_cosim.log"
+grep -q '^failures = 0' "$work/controller_cosim.log"
