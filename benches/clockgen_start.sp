@@ -21,12 +21,12 @@ cw2 phi2 0 0.2p
 set num_threads=1
 save v(vin) v(ck) v(phi1) v(phi2) v(xclk.vosc)
 tran 2n 10u uic
-meas tran first_ck when v(ck)=0.2 rise=1
-meas tran first_phi1 when v(phi1)=0.2 rise=1
-meas tran first_phi2 when v(phi2)=0.2 rise=1
+* vosc is still near 0 V at the first edge of each line, which only follows the rising input
+meas tran phi1_rise2 when v(phi1)=0.2 rise=2
+meas tran phi2_rise2 when v(phi2)=0.2 rise=2
 meas tran vosc_end avg v(xclk.vosc) from=8u to=10u
-let start_ck_us = (first_ck - 0.5u) * 1e6
-let start_phi2_us = (first_phi2 - 0.5u) * 1e6
-print start_ck_us start_phi2_us vosc_end
+let phi1_start_us = (phi1_rise2 - 0.5u) * 1e6
+let phi2_start_us = (phi2_rise2 - 0.5u) * 1e6
+print phi1_start_us phi2_start_us vosc_end
 .endc
 .end

@@ -1,4 +1,4 @@
-* clock chain: oscillator source, ring, level-up buffer and non-overlap phases
+* clock chain
 .subckt clockgen vin vout sel0 sel1 sel2 phi1 phi2 ck vss
 xovc vin vosc sel0 sel1 sel2 vout vss ovc
 xring vosc ro vss ring

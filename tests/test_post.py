@@ -120,3 +120,17 @@ def test_step_without_clock_fails():
     record["ck"] = np.zeros_like(record["time"])
     with pytest.raises(measure.MeasureError):
         post("step").figures(record)
+
+
+def test_switch_drops_have_their_sign_and_size():
+    record = whole_record(vin=0.36)
+    t = record["time"]
+    nodes = {
+        "time": t,
+        "v(xdut.xarray.o9)": np.full_like(t, 1.10),
+        "v(xdut.xarray.i10)": np.full_like(t, 1.07),
+        "v(xdut.xarray.i9)": np.full_like(t, 0.35),
+    }
+    found = post("whole").switch_drops(record, nodes, 10e-6, 18e-6)
+    assert found["drop_link9_mv"] == pytest.approx(30, rel=1e-3)
+    assert found["drop_in8_mv"] == pytest.approx(10, rel=1e-3)

@@ -40,8 +40,8 @@ def check_sweep(points):
             raise measure.MeasureError(f"{band} steps by more than {LARGEST_STEP * 1e3:g} mV")
 
 
-def main():
-    data = measure.load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "clock.txt"))
+def figures(data):
+    """Yields each figure as it is found, so that those ahead of a refusal are still printed."""
     t = data["time"]
     pin = data["v(vin)"]
     rail = float(np.max(data["v(sel0)"]))
@@ -53,11 +53,11 @@ def main():
     # vosc first: it reads even where the clock has stopped
     windows = [(band, level, t1 - SETTLED_FRACTION * (t1 - t0), t1) for band, level, t0, t1 in spans]
     vosc = [measure.average(t, data["v(xclk.vosc)"], start, stop) for _, _, start, stop in windows]
-    measure.emit("vosc_spread_mv", (max(vosc) - min(vosc)) * 1e3)
+    yield "vosc_spread_mv", (max(vosc) - min(vosc)) * 1e3
     nearest = min((k for k, window in enumerate(windows) if window[0] == "2S"), key=lambda k: abs(windows[k][1] - 0.5))
     band, level, start, stop = windows[nearest]
     print(f"vosc, dead time and currents at the 2S point {level:.3f} V")
-    measure.emit("vosc_mv", vosc[nearest] * 1e3)
+    yield "vosc_mv", vosc[nearest] * 1e3
 
     points = []
     for (band, level, start, stop), held in zip(windows, vosc):
@@ -67,22 +67,29 @@ def main():
         points.append((band, level, dict(start=start, stop=stop, half=half, frequency=frequency)))
 
     frequencies = [point["frequency"] for _, _, point in points]
-    measure.emit("f_ratio", measure.ratio_highest_lowest(frequencies))
-    measure.emit("f_min_mhz", min(frequencies) / 1e6)
-    measure.emit("f_max_mhz", max(frequencies) / 1e6)
+    yield "f_ratio", measure.ratio_highest_lowest(frequencies)
+    yield "f_min_mhz", min(frequencies) / 1e6
+    yield "f_max_mhz", max(frequencies) / 1e6
     for band, (_, low, high) in BANDS.items():
         for end, level in (("lo", low), ("hi", high)):
             found = [point for name, at, point in points if name == band and abs(at - level) < 1e-3]
-            measure.emit(f"f_{band.lower()}_{end}_mhz", found[0]["frequency"] / 1e6)
+            yield f"f_{band.lower()}_{end}_mhz", found[0]["frequency"] / 1e6
 
     point = points[nearest][2]
     window = (point["start"], point["stop"])
-    measure.emit("dead_time_ns", measure.dead_time(t, data["v(phi1)"], data["v(phi2)"], point["half"], *window) * 1e9)
+    yield "dead_time_ns", measure.dead_time(t, data["v(phi1)"], data["v(phi2)"], point["half"], *window) * 1e9
     clock_current = measure.average(t, data["i(vclk)"], *window)
     load_current = measure.average(t, data["i(vload)"], *window)
-    measure.emit("i_clockgen_ua", clock_current * 1e6)
-    measure.emit("i_loads_ua", load_current * 1e6)
-    measure.emit("p_050_uw", (clock_current + load_current) * 2 * point["half"] * 1e6)
+    yield "i_clockgen_ua", clock_current * 1e6
+    yield "i_loads_ua", load_current * 1e6
+    yield "p_050_uw", (clock_current + load_current) * 2 * point["half"] * 1e6
 
 
-measure.main(main)
+def main():
+    data = measure.load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "clock.txt"))
+    for name, value in figures(data):
+        measure.emit(name, value)
+
+
+if __name__ == "__main__":
+    measure.main(main)

@@ -15,8 +15,7 @@ def switching_input(t, vin, flag, level, edge):
     return float(np.interp(times[0], t, vin))
 
 
-def run():
-    data = measure.load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "detector.txt"))
+def figures(data):
     t, vin, vout = data["time"], data["v(vin)"], data["v(vout)"]
     top = int(np.argmax(vin))
     if top in (0, len(t) - 1):
@@ -31,17 +30,22 @@ def run():
         if len(late) == 0 or data[name][late].min() < 1.8 * level:
             raise measure.MeasureError(f"{name} is not high below both thresholds")
 
-    figures = {}
+    found = {}
     for flag, tag in (("v(lo1)", "low"), ("v(lo2)", "high")):
         up = switching_input(t[rising], vin[rising], data[flag][rising], level, "fall")
         down = switching_input(t[falling], vin[falling], data[flag][falling], level, "rise")
-        figures[f"rise_{tag}_v"] = up
-        figures[f"fall_{tag}_v"] = down
-        figures[f"hyst_{tag}_mv"] = (up - down) * 1e3
+        found[f"rise_{tag}_v"] = up
+        found[f"fall_{tag}_v"] = down
+        found[f"hyst_{tag}_mv"] = (up - down) * 1e3
+    return found
 
+
+def main():
+    data = measure.load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "detector.txt"))
+    found = figures(data)
     for name in ("rise_low_v", "rise_high_v", "fall_low_v", "fall_high_v", "hyst_low_mv", "hyst_high_mv"):
-        measure.emit(name, figures[name])
+        measure.emit(name, found[name])
 
 
 if __name__ == "__main__":
-    measure.main(run)
+    measure.main(main)

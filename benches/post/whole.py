@@ -1,6 +1,8 @@
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, "tools")
 import measure  # noqa: E402
 
@@ -34,9 +36,24 @@ def figures(data):
     return result
 
 
+def switch_drops(data, nodes, start, stop):
+    """Mean drop across the boundary-9 link and the boundary-8 input switch (both on in 4S)."""
+    t = nodes["time"]
+    pin = np.interp(t, data["time"], data["vpin"])
+    return {
+        "drop_link9_mv": measure.average(t, nodes["v(xdut.xarray.o9)"] - nodes["v(xdut.xarray.i10)"], start, stop) * 1e3,
+        "drop_in8_mv": measure.average(t, pin - nodes["v(xdut.xarray.i9)"], start, stop) * 1e3,
+    }
+
+
 def main():
-    data = measure.load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "whole.txt"))
-    for name, value in figures(data).items():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    data = measure.load(os.path.join(folder, "whole.txt"))
+    result = figures(data)
+    nodes = measure.load(os.path.join(folder, "nodes.txt"))
+    t = data["time"]
+    result.update(switch_drops(data, nodes, t[-1] - WINDOW, t[-1]))
+    for name, value in result.items():
         measure.emit(name, value)
 
 
