@@ -1,8 +1,8 @@
 Yerlo start from rest and reset after a 0.45 V source step
-.param vin = 0.45
+.param vin = vdd
 .param trst = 0
 .param tstep = 1u
-.param tstop = 80u
+.param tstop = 60u
 
 .include $ROOT/circuits/yerlo.spice
 .include $ROOT/circuits/array.spice
@@ -33,6 +33,7 @@ cload load 0 100p
 .control
 set num_threads=1
 save v(pin) i(vsense) v(vout) v(xdut.ck) v(xdut.xclock.vosc) v(xdut.run)
+save v(xdut.xarray.n1) v(xdut.xarray.o2) v(xdut.xarray.i3) v(xdut.phi1) v(xdut.xarray.xcell1.bot1) v(xdut.xarray.xcell1.top1) v(xdut.xarray.xcell2.top1) v(xdut.split0)
 run
 let vpin = v(pin)
 let iin = i(vsense)
@@ -42,5 +43,6 @@ let run = v(xdut.run)
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt vpin iin v(vout) ck vosc run
+wrdata nodes.txt v(xdut.xarray.n1) v(xdut.xarray.o2) v(xdut.xarray.i3) v(xdut.phi1) v(xdut.xarray.xcell1.bot1) v(xdut.xarray.xcell1.top1) v(xdut.xarray.xcell2.top1) v(xdut.split0)
 .endc
 .end

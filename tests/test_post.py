@@ -103,15 +103,15 @@ def step_record(tau=8e-6, final=1.2, delay=2e-6, frequency=1.0e6):
 
 
 def test_step_t90_of_known_exponential():
-    found = post("step").figures(step_record(tau=8e-6, delay=2e-6))
+    found = dict(post("step").figures(step_record(tau=8e-6, delay=2e-6)))
     assert found["t90_us"] == pytest.approx(2 + 8 * math.log(10), rel=0.01)
     assert found["vout_settled"] == pytest.approx(1.2, rel=1e-3)
     assert found["first_clock_us"] == pytest.approx(1.0, abs=0.02)
 
 
 def test_step_t90_scales_with_time_constant():
-    slow = post("step").figures(step_record(tau=8e-6, delay=0.0))["t90_us"]
-    fast = post("step").figures(step_record(tau=4e-6, delay=0.0))["t90_us"]
+    slow = dict(post("step").figures(step_record(tau=8e-6, delay=0.0)))["t90_us"]
+    fast = dict(post("step").figures(step_record(tau=4e-6, delay=0.0)))["t90_us"]
     assert slow == pytest.approx(2 * fast, rel=0.02)
 
 
@@ -119,7 +119,16 @@ def test_step_without_clock_fails():
     record = step_record()
     record["ck"] = np.zeros_like(record["time"])
     with pytest.raises(measure.MeasureError):
-        post("step").figures(record)
+        dict(post("step").figures(record))
+
+
+def test_step_refuses_settling_below_the_output_range():
+    found = {}
+    with pytest.raises(measure.MeasureError, match="below 1.0 V"):
+        for name, value in post("step").figures(step_record(final=0.15)):
+            found[name] = value
+    assert found["vout_settled"] == pytest.approx(0.15, rel=1e-3)
+    assert "t90_us" not in found
 
 
 def test_switch_drops_have_their_sign_and_size():

@@ -9,6 +9,7 @@ import measure  # noqa: E402
 STEP_AT = 1e-6
 SETTLED_OVER = 10e-6
 SNAPSHOT_AT = 10e-6
+LOWEST_OUTPUT = 1.0
 
 
 def lowest_clock(t, clock, level, start, stop):
@@ -20,31 +21,33 @@ def lowest_clock(t, clock, level, start, stop):
 
 
 def figures(data):
+    """Figures in print order; the settling time comes last, so the start-up figures print even when it fails."""
     t = data["time"]
     vout = data["v(vout)"]
-    t90 = measure.settle_time(t, vout, 0.9, STEP_AT, t[-1] - SETTLED_OVER)
     settled = measure.average(t, vout, t[-1] - SETTLED_OVER, t[-1])
+    yield "vout_settled", settled
     snapshot = STEP_AT + SNAPSHOT_AT
     vin = float(np.interp(snapshot, t, data["vpin"]))
+    yield "vpin_10us", vin
+    yield "iin_10us_ua", measure.average(t, data["iin"], snapshot - 1e-6, snapshot + 1e-6) * 1e6
+    yield "vout_10us", float(np.interp(snapshot, t, vout))
     first_edge = measure.crossings(t, data["ck"], vin / 2, "rise")
     first_edge = first_edge[first_edge > STEP_AT]
     if len(first_edge) == 0:
         raise measure.MeasureError("the clock never starts")
-    return {
-        "t90_us": t90 * 1e6,
-        "vout_settled": settled,
-        "first_clock_us": (first_edge[0] - STEP_AT) * 1e6,
-        "vpin_10us": vin,
-        "iin_10us_ua": measure.average(t, data["iin"], snapshot - 1e-6, snapshot + 1e-6) * 1e6,
-        "vout_10us": float(np.interp(snapshot, t, vout)),
-        "vosc_min_mv": float(np.min(data["vosc"][(t > first_edge[0]) & (t < STEP_AT + t90)])) * 1e3,
-        "fclk_min_mhz": lowest_clock(t, data["ck"], vin / 2, first_edge[0], STEP_AT + t90) / 1e6,
-    }
+    yield "first_clock_us", (first_edge[0] - STEP_AT) * 1e6
+    # a settling time means nothing for an output that settles below the specification's range
+    if settled < LOWEST_OUTPUT:
+        raise measure.MeasureError(f"the output settles at {settled:.3f} V, below {LOWEST_OUTPUT} V, so it has no settling time")
+    t90 = measure.settle_time(t, vout, 0.9, STEP_AT, t[-1] - SETTLED_OVER)
+    yield "vosc_min_mv", float(np.min(data["vosc"][(t > first_edge[0]) & (t < STEP_AT + t90)])) * 1e3
+    yield "fclk_min_mhz", lowest_clock(t, data["ck"], vin / 2, first_edge[0], STEP_AT + t90) / 1e6
+    yield "t90_us", t90 * 1e6
 
 
 def main():
     data = measure.load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "step.txt"))
-    for name, value in figures(data).items():
+    for name, value in figures(data):
         measure.emit(name, value)
 
 
