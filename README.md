@@ -18,7 +18,16 @@ The input detector (a res_xhigh_po divider and two hysteretic comparators agains
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no part is drawn yet), simulated in ngspice with the SKY130 models, and comes from the sign-off run `signoff run signoff/yerlo.toml` of this revision (SIGNOFF_RUN), except where a block bench is named. The corners are tt at 27 C with a 0.50 V input, ss at 0 C with 0.36 V and low R and C, and ff at 70 C with 0.65 V and high R and C. signoff/pending gives the reason for every row that is not met.
+
+| row | condition | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|---|
+RESULT_ROWS
+
+| block figure (schematic) | tt | ss | ff | run |
+|---|---|---|---|---|
+BLOCK_ROWS
+
 
 ## Set-up
 

@@ -8,7 +8,8 @@ Each entry gives what failed, its cause and the fix, with the run that showed it
 - **A shared shunt did not flatten vosc.** One lvt shunt for all paths let vosc rise by about a quarter of the input change, because the shunt and the pfet diodes grow at different rates with the input. Each path now has its own standard-threshold shunt (clock bench, tt).
 - **noc stalled at 0.36 V.** Larger predrivers, meant to cut the dead time, left the NOR pull-downs too slow (8.7 nA/um at 0.36 V), so the loop delay passed half a period and one phase stuck high. Fan-out was reduced (NOR nfet 8 um, predriver 16 um), which leaves the dead time at 22 ns at 0.5 V, about twice the target (clock bench, tt).
 - **clkbuf lost pulses and loaded the ring.** Taking the mirror input straight from the ring cost 9% of its frequency, and a 1 um first inverter lost pulses at 0.36 V. The mirror is now driven through two vosc inverters of 2 um (clock bench, tt).
-- **Not fixed: the oscillator source moves the wrong way across process.** vosc is about 70 mV lower at ss and 25 to 75 mV higher at ff than at tt, because the lvt pfet diodes shift more with process than the shunts. The ring does not start at ss and runs at 8 to 30 MHz at ff (clock bench at ss and ff, sign-off run).
+- **The oscillator source moved the wrong way across process.** With lvt pfet diodes and standard-threshold shunts, vosc was about 70 mV lower at ss and 25 to 75 mV higher at ff than at tt, because the diodes shift more with process than the shunts. The ring did not start at ss and ran at 8 to 30 MHz at ff (clock bench at ss and ff, first sign-off run). Each band now feeds vosc through its own res_xhigh_po resistor (2, 3.5 and 9 MOhm), so the ring runs on a set current, with a quarter-width copy of the ring's pull-down clamping the band tops. vosc now sits higher at ss (336 to 394 mV) and lower at ff (265 to 297 mV) than at tt, and the tt clock is 0.82 MHz at 2S, 0.5 V with a ratio of 2.01 over all bands (clock bench, tt). This is the first recorded attempt on clock_ratio at ss and ff.
+- **Not fixed: the ring, clkbuf and noc limit the corners.** From an ideal vosc, the ring reaches only 0.14 MHz at ss with vosc at 0.36 V, because its pfets are slow; clkbuf stops below a vosc of about 0.27 V at ff, through the leakage of its lvt pfet mirror; and at ff, 0.36 V the phases stop even with ck running at 4.5 MHz, for a reason not yet found (development runs of the clock chain at ss and ff).
 
 ## Pump array
 
