@@ -142,3 +142,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 780 440 0 0 {name=C2 model=cap_mim_m3_1 W=24.5
 C {lab_pin.sym} 780 410 0 1 {name=l49 sig_type=std_logic lab=tap_high}
 C {lab_pin.sym} 780 470 0 1 {name=l50 sig_type=std_logic lab=vss}
 T {tap_high filter, over 2 us at low R and C} 820 480 0 0 0.2 0.2 {}
+C {capa.sym} 2000 0 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2000 -30 0 0 {name=lw1 lab=tap_low}
+C {lab_pin.sym} 2000 30 0 0 {name=lw2 lab=vss}
+T {wire load} 2020 -10 0 0 0.2 0.2 {}
+C {capa.sym} 2100 0 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2100 -30 0 0 {name=lw3 lab=tap_high}
+C {lab_pin.sym} 2100 30 0 0 {name=lw4 lab=vss}
+T {wire load} 2120 -10 0 0 0.2 0.2 {}

@@ -177,3 +177,7 @@ C {lab_pin.sym} 520 470 0 1 {name=l39 sig_type=std_logic lab=vss}
 T {about 0.25 pF: holds vosc through the ring edges, small for a 2 us start} 460 485 0 0 0.2 0.2 {}
 T {each band feeds vosc through its own poly resistor, so the ring runs on a set current and its frequency follows that current more than the process} 0 -140 0 0 0.2 0.2 {}
 T {the copy of the ring's pull-down takes a growing share of the current as vosc rises, which holds down the top of each band at ss} 0 -110 0 0 0.2 0.2 {}
+C {capa.sym} 2000 0 0 0 {name=CW1 m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2000 -30 0 0 {name=lw1 lab=vosc}
+C {lab_pin.sym} 2000 30 0 0 {name=lw2 lab=vss}
+T {wire load} 2020 -10 0 0 0.2 0.2 {}

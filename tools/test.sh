@@ -13,6 +13,7 @@ step() {
 step build make all
 step unit python3 -m pytest -q tests
 step rtl bash tests/rtl/run.sh
+step cosim bash tests/rtl/cosim.sh
 step signoff signoff run signoff/yerlo.toml
 
 echo "== signoff/pending"
