@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The plan gave the wrong reason for the hysteresis.
      - Hysteresis of 5 to 10 mV at the input, set by ripple and noise at the filtered taps.
      - detector bench falling thresholds
-     - Met at the corners without mismatch: hysteresis 7.0 and 8.5 mV at tt, 5.2 and 6.3 mV at ss, 8.2 and 9.9 mV at ff (detector bench). Over 30 mismatch samples it spans 4.6 to 10.8 mV, slightly outside 5 to 10 mV.
+     - Met at the corners without mismatch: hysteresis 7.0 and 8.5 mV at tt, 5.2 and 6.3 mV at ss, 8.2 and 9.9 mV at ff (detector bench). Over 30 mismatch samples it spans 4.7 to 10.8 mV, slightly outside 5 to 10 mV.
    * - R15
      - blocker
      - A bootstrapped cell with small switches cannot start the pump at ss, 0 C from a 0.45 V source.

@@ -30,6 +30,8 @@ Each entry gives what failed, its cause and the fix, with the run that showed it
 - **clkshift stuck, and still fails at ss.** A plain cross-coupled shifter stuck or drew 1.7 uA at tt, because a 4 um lvt nfet at 0.5 V barely beats a pfet at 1.5 V. Current-limited pull-ups on a PTAT bias fixed tt (141 nA), but it does not toggle at ss from 0.36 V.
 - **Time reversal in the Icarus shim.** With 1 ps ticks, ngspice's rejected timesteps made the d_cosim shim report "time reversal", which voids a run. The controller now uses 10 ns ticks and the whole-circuit benches cap the timestep at 10 ns (whole bench, tt).
 
+- **The controller's path lowercased.** ngspice lowercases the d_cosim path, so the plain-ngspice co-simulation test found no controller in a clone whose path had capitals, and every state read 0. The test now runs beside a lowercase link to the compiled controller (tests/rtl/cosim.sh in a clean clone).
+
 ## Benches
 
 - **Whole-circuit runs started at 0 V.** With `uic`, an initial condition on VOUT alone did not hold, because the load capacitor sat behind the current-sense source. The load capacitor is now on VOUT, and every stage node, flying capacitor, tap filter and the source's compensation filter starts near its operating point (whole bench, tt).
