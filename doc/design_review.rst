@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. Findings R1 to R19 come from that review, and S1 to S5 from a second reading of the plan and the specification. Each row gives the failing case, its severity, the fix taken in the design, the run that covers it and the result of that run now. A result names the run that produced it. "Not run" means exactly that.
+Findings R1 to R19 come from the review of the plan before design work, in which concrete cases were worked by hand, and S1 to S5 from a second reading of the plan and the specification. Each row gives the failing case, its severity, the fix taken in the design, the run that covers it and the result of that run now. A result names the run that produced it. "Not run" means exactly that.
 
 .. list-table::
    :header-rows: 1

@@ -18,7 +18,7 @@ The input detector (a res_xhigh_po divider and two hysteretic comparators agains
 
 ## Results
 
-Every figure below is from the schematic (no part is drawn yet), simulated in ngspice with the SKY130 models, and comes from the sign-off run `signoff run signoff/yerlo.toml` of this revision, made by `make test` on 2026-12-22, whose verdict is SIGNOFF OPEN. Block figures come from the benches named, run by the same sign-off run. The corners are tt at 27 C with a 0.50 V input, ss at 0 C with 0.36 V and low R and C, and ff at 70 C with 0.65 V and high R and C. signoff/pending gives the reason for every row that is not met.
+Every figure below is from the schematic (no part is drawn yet), simulated in ngspice with the SKY130 models, and comes from the sign-off run `signoff run signoff/yerlo.toml` of this revision, made by `make test` in a clean clone, whose verdict is SIGNOFF OPEN. Block figures come from the benches named, run by the same sign-off run. The corners are tt at 27 C with a 0.50 V input, ss at 0 C with 0.36 V and low R and C, and ff at 70 C with 0.65 V and high R and C. signoff/pending gives the reason for every row that is not met.
 
 | row | condition | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
