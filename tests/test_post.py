@@ -1,31 +1,17 @@
-import importlib.util
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-ROOT = os.path.join(os.path.dirname(__file__), "..")
-sys.path.insert(0, os.path.join(ROOT, "tools"))
+sys.path.insert(0, os.path.dirname(__file__))
+from postscripts import post, run_post  # noqa: E402
 import measure  # noqa: E402
-
-
-def post(name):
-    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, "benches", "post", name + ".py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def clock(t, frequency, high):
     return np.where((t * frequency) % 1.0 < 0.5, high, 0.0)
-
-
-def run_post(name, folder):
-    return subprocess.run([sys.executable, os.path.join("benches", "post", name + ".py")], cwd=ROOT,
-                          env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
 
 
 # whole circuit
