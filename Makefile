@@ -7,15 +7,25 @@ export TMPDIR ?= /tmp
 
 cells := $(wildcard cells/*.sch)
 netlists := $(patsubst cells/%.sch,build/netlist/%.spice,$(cells))
+layouts := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))
+magicrc := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist rtl sim clock detector step pump_cell signoff unit rtl-test test pending clean
+.PHONY: all netlist layout rtl sim clock detector step pump_cell signoff unit rtl-test test pending clean
 
-all: netlist rtl
+all: netlist layout rtl
 
 netlist: $(netlists)
 
 build/netlist/%.spice: cells/%.sch tools/netlist.sh
 	bash tools/netlist.sh $<
+
+layout: $(layouts)
+
+# magic runs in the output folder, so that nothing it writes lands in the sources
+build/gds/%.gds: layout/%.tcl layout/common.tcl
+	mkdir -p build/gds
+	cd build/gds && GDS_OUT=. magic -dnull -noconsole -rcfile $(magicrc) ../../$< > $*.log 2>&1
+	test -s $@ || { echo "layout: $< wrote no $@ (see build/gds/$*.log)" >&2; exit 1; }
 
 rtl:
 	bash tools/build_rtl.sh

@@ -39,7 +39,8 @@ rforce_mode1 force_mode1_drive force_mode1 10k
 * load
 cload vout 0 100p
 vload vout load 0
-iload load 0 {iload}
+* the sink stops at 0 V like a real load, so a collapsed output reads as 0 V, never negative
+bload load 0 i = {iload} * tanh(max(v(load), 0) / 20m)
 rload load 0 {rload}
 
 * stage nodes and flying capacitors start near their loaded levels
