@@ -9,7 +9,7 @@ Yerlo detector thresholds, slow input ramp up and down
 
 .include $ROOT/circuits/detector.spice
 
-* rail comes up from zero so that both comparators show their start-up
+* rail comes up from zero so that the bias and both comparators show their start-up
 vrail rail 0 pwl(0 0 10u {vout_rail})
 rrail rail vout 10
 
@@ -19,13 +19,15 @@ vsrc src 0 pwl(0 {v0} {tstart} {v0} {t1} {v1} {t2} {v2} {t3} {v3} {t4} {v4} {t5}
 rsrc src vin 1k
 vvref refsrc 0 0.30
 rref refsrc vref 10k
-xdut vin vref lo1 lo2 vout 0 detector
+xbias vbp vbn vout 0 bias
+xdut vin vref lo1 lo2 vbp vout 0 detector
 
 * controller input bridges
 clo1 lo1 0 5f
 clo2 lo2 0 5f
 
-.tran 1u {t10} 0 1u
+* start from zero: with the switched divider the operating point can settle with vin near 1.5 V
+.tran 1u {t10} 0 1u uic
 
 .control
 set num_threads=1

@@ -4,12 +4,14 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -600 0 0 {name=p1 lab=inp}
-C {ipin.sym} -400 -570 0 0 {name=p2 lab=inn}
-C {opin.sym} -400 -540 0 0 {name=p3 lab=out}
-C {iopin.sym} -400 -510 0 0 {name=p4 lab=vout}
-C {iopin.sym} -400 -480 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MB1
+C {iopin.sym} -400 -600 0 0 {name=p1 lab=inp}
+C {iopin.sym} -400 -570 0 0 {name=p2 lab=inn}
+C {iopin.sym} -400 -540 0 0 {name=p3 lab=out}
+C {iopin.sym} -400 -510 0 0 {name=p4 lab=vbp}
+C {iopin.sym} -400 -480 0 0 {name=p5 lab=vout}
+C {iopin.sym} -400 -450 0 0 {name=p6 lab=vss}
+T {input stage} -200 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MT
 W=2
 L=4
 nf=1
@@ -23,166 +25,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 30 0 1 {name=l6 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 -30 0 1 {name=l8 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 20 0 0 1 {name=l9 sig_type=std_logic lab=vout}
-T {bias mirror, long for matching} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 0 0 0 {name=MB2
-W=2
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 280 30 0 1 {name=l10 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 240 0 0 0 {name=l11 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 280 -30 0 1 {name=l12 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 280 0 0 1 {name=l13 sig_type=std_logic lab=vout}
-T {bias mirror, 1:1} 300 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 0 0 0 {name=MB3
-W=1
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 540 -30 0 1 {name=l14 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 500 0 0 0 {name=l15 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 540 30 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 0 0 1 {name=l17 sig_type=std_logic lab=vss}
-T {PTAT core unit, subthreshold} 560 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 0 0 0 {name=MB4
-W=1
-L=4
-nf=1
-mult=8
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 800 -30 0 1 {name=l18 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 760 0 0 0 {name=l19 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 800 30 0 1 {name=l20 sig_type=std_logic lab=rs}
-C {lab_pin.sym} 800 0 0 1 {name=l21 sig_type=std_logic lab=vss}
-T {PTAT core, 8 units: nUt ln8 across RB} 820 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 0 0 0 {name=RB1
-L=170
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1040 -30 0 1 {name=l22 sig_type=std_logic lab=rs}
-C {lab_pin.sym} 1040 30 0 1 {name=l23 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 1020 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {sets the bias, about 15 nA} 1080 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 0 0 0 {name=RB2
-L=170
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1300 -30 0 1 {name=l25 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 1300 30 0 1 {name=l26 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 1280 0 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {sets the bias, about 15 nA} 1340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 220 0 0 {name=RB3
-L=170
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 0 190 0 1 {name=l28 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 0 250 0 1 {name=l29 sig_type=std_logic lab=r3}
-C {lab_pin.sym} -20 220 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {sets the bias, about 15 nA} 40 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 220 0 0 {name=RB4
-L=170
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 260 190 0 1 {name=l31 sig_type=std_logic lab=r3}
-C {lab_pin.sym} 260 250 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 240 220 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {sets the bias, about 15 nA} 300 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 220 0 0 {name=MS1
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 540 190 0 1 {name=l34 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 500 220 0 0 {name=l35 sig_type=std_logic lab=xs}
-C {lab_pin.sym} 540 250 0 1 {name=l36 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 540 220 0 1 {name=l37 sig_type=std_logic lab=vss}
-T {start-up injector} 560 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 220 0 0 {name=MS2
-W=1
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 800 190 0 1 {name=l38 sig_type=std_logic lab=xs}
-C {lab_pin.sym} 760 220 0 0 {name=l39 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 800 250 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 220 0 1 {name=l41 sig_type=std_logic lab=vss}
-T {turns start-up off once biased} 820 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 220 0 0 {name=CS model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 190 0 1 {name=l42 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 1040 250 0 1 {name=l43 sig_type=std_logic lab=xs}
-T {kicks start-up as vout rises} 1080 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 220 0 0 {name=MT
-W=2
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 250 0 1 {name=l44 sig_type=std_logic lab=ts}
-C {lab_pin.sym} 1280 220 0 0 {name=l45 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1320 190 0 1 {name=l46 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 1320 220 0 1 {name=l47 sig_type=std_logic lab=vout}
-T {tail, 1:1 with bias} 1340 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=M1
+T {tail, 1:1 with the bias} -60 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 20 0 0 1 {name=l2 sig_type=std_logic lab=vout}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M1
 W=14
 L=4
 nf=1
@@ -196,12 +42,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 470 0 1 {name=l48 sig_type=std_logic lab=d1}
-C {lab_pin.sym} -20 440 0 0 {name=l49 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 20 410 0 1 {name=l50 sig_type=std_logic lab=ts}
-C {lab_pin.sym} 20 440 0 1 {name=l51 sig_type=std_logic lab=ts}
-T {input pair, area for 7 mV offset at VIN} 40 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 440 0 0 {name=M2
+T {area for 7 mV offset at VIN} 140 50 0 0 0.2 0.2 {}
+N 220 0 240 0 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 1 {name=M2
 W=14
 L=4
 nf=1
@@ -215,12 +58,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 280 470 0 1 {name=l52 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 240 440 0 0 {name=l53 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 280 410 0 1 {name=l54 sig_type=std_logic lab=ts}
-C {lab_pin.sym} 280 440 0 1 {name=l55 sig_type=std_logic lab=ts}
-T {input pair, area for 7 mV offset at VIN} 300 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 440 0 0 {name=M3
+N 380 0 360 0 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M3
 W=4
 L=10
 nf=1
@@ -234,12 +73,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 540 410 0 1 {name=l56 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 500 440 0 0 {name=l57 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 540 470 0 1 {name=l58 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 440 0 1 {name=l59 sig_type=std_logic lab=vss}
-T {mirror load, large for matching} 560 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 440 0 0 {name=M4
+T {large for matching} 540 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 30 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 1 {name=M4
 W=4
 L=10
 nf=1
@@ -253,14 +90,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 800 410 0 1 {name=l60 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 760 440 0 0 {name=l61 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 800 470 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 440 0 1 {name=l63 sig_type=std_logic lab=vss}
-T {mirror load, large for matching} 820 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 440 0 0 {name=MH1
-W=0.56
-L=10
+C {lab_pin.sym} 780 30 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 0 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=MH1
+W=0.42
+L=15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -272,12 +106,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 410 0 1 {name=l64 sig_type=std_logic lab=hx}
-C {lab_pin.sym} 1020 440 0 0 {name=l65 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1060 470 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 440 0 1 {name=l67 sig_type=std_logic lab=vss}
-T {hysteresis sink, 0.14 of M4} 1080 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 440 0 0 {name=MH2
+T {hysteresis sink, 0.07 of M4} 940 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 30 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 0 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MH2
 W=0.42
 L=1
 nf=1
@@ -291,13 +123,51 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 410 0 1 {name=l68 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 1280 440 0 0 {name=l69 sig_type=std_logic lab=out3}
-C {lab_pin.sym} 1320 470 0 1 {name=l70 sig_type=std_logic lab=hx}
-C {lab_pin.sym} 1320 440 0 1 {name=l71 sig_type=std_logic lab=vss}
-T {hysteresis switch, on above threshold} 1340 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 660 0 0 {name=MT2
-W=1
+T {on above the threshold} 1140 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 0 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {capa.sym} 1400 0 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1400 30 0 1 {name=l10 sig_type=std_logic lab=vss}
+N 620 -30 620 -100 {}
+N 220 30 220 100 {}
+N 580 0 580 100 {}
+N 820 0 820 100 {}
+N 980 0 980 100 {}
+N -100 -100 -100 100 {}
+N -100 -100 620 -100 {}
+N -100 100 980 100 {}
+C {lab_pin.sym} -100 -100 0 0 {name=l11 sig_type=std_logic lab=d1}
+N 1020 -30 1020 -120 {}
+N 1220 30 1220 120 {}
+N -120 -120 -120 120 {}
+N -120 -120 1020 -120 {}
+N -120 120 1220 120 {}
+N 420 0 420 140 {}
+C {lab_pin.sym} 420 140 0 0 {name=l12 sig_type=std_logic lab=inn}
+N 180 0 180 160 {}
+C {lab_pin.sym} 180 160 0 0 {name=l13 sig_type=std_logic lab=inp}
+N 780 -30 780 -140 {}
+N 1220 -30 1220 -140 {}
+N 1400 -30 1400 -140 {}
+N 380 30 380 180 {}
+N -140 -140 -140 180 {}
+N -140 -140 1400 -140 {}
+N -140 180 380 180 {}
+C {lab_pin.sym} -140 -140 0 0 {name=l14 sig_type=std_logic lab=o1}
+N 1180 0 1180 200 {}
+C {lab_pin.sym} 1180 200 0 0 {name=l15 sig_type=std_logic lab=out3}
+N 220 -30 220 -160 {}
+N 380 -30 380 -160 {}
+N 20 30 20 220 {}
+N 240 0 240 220 {}
+N 360 0 360 220 {}
+N -160 -160 -160 220 {}
+N -160 -160 380 -160 {}
+N -160 220 360 220 {}
+N -20 0 -20 240 {}
+C {lab_pin.sym} -20 240 0 0 {name=l16 sig_type=std_logic lab=vbp}
+T {second stage} -200 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MT2
+W=2
 L=4
 nf=1
 mult=1
@@ -310,12 +180,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 690 0 1 {name=l72 sig_type=std_logic lab=ts2}
-C {lab_pin.sym} -20 660 0 0 {name=l73 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 630 0 1 {name=l74 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 20 660 0 1 {name=l75 sig_type=std_logic lab=vout}
-T {second stage tail, half the bias} 40 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 660 0 0 {name=MD1
+C {lab_pin.sym} 20 570 0 1 {name=l17 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 20 600 0 1 {name=l18 sig_type=std_logic lab=vout}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 600 0 0 {name=MD1
 W=1
 L=1
 nf=1
@@ -329,12 +196,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 280 690 0 1 {name=l76 sig_type=std_logic lab=out2}
-C {lab_pin.sym} 240 660 0 0 {name=l77 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 280 630 0 1 {name=l78 sig_type=std_logic lab=ts2}
-C {lab_pin.sym} 280 660 0 1 {name=l79 sig_type=std_logic lab=ts2}
-T {second stage against d1, offset divided by first stage gain} 300 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 660 0 0 {name=MD2
+T {compares o1 with d1} 140 650 0 0 0.2 0.2 {}
+N 220 600 240 600 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 1 {name=MD2
 W=1
 L=1
 nf=1
@@ -348,12 +212,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 540 690 0 1 {name=l80 sig_type=std_logic lab=e2}
-C {lab_pin.sym} 500 660 0 0 {name=l81 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 540 630 0 1 {name=l82 sig_type=std_logic lab=ts2}
-C {lab_pin.sym} 540 660 0 1 {name=l83 sig_type=std_logic lab=ts2}
-T {second stage, small to keep o1 light} 560 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 660 0 0 {name=ME1
+N 380 600 360 600 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 600 0 0 {name=ME1
 W=0.42
 L=2
 nf=1
@@ -367,12 +227,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 800 630 0 1 {name=l84 sig_type=std_logic lab=e2}
-C {lab_pin.sym} 760 660 0 0 {name=l85 sig_type=std_logic lab=e2}
-C {lab_pin.sym} 800 690 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 660 0 1 {name=l87 sig_type=std_logic lab=vss}
-T {second stage mirror} 820 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 660 0 0 {name=ME2
+C {lab_pin.sym} 620 630 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 600 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 1 {name=ME2
 W=0.42
 L=2
 nf=1
@@ -386,12 +243,40 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 630 0 1 {name=l88 sig_type=std_logic lab=out2}
-C {lab_pin.sym} 1020 660 0 0 {name=l89 sig_type=std_logic lab=e2}
-C {lab_pin.sym} 1060 690 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 660 0 1 {name=l91 sig_type=std_logic lab=vss}
-T {second stage mirror} 1080 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 660 0 0 {name=MC1
+C {lab_pin.sym} 780 630 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 600 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {capa.sym} 1000 600 0 0 {name=C4 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1000 630 0 1 {name=l23 sig_type=std_logic lab=vss}
+N 180 600 180 700 {}
+C {lab_pin.sym} 180 700 0 0 {name=l24 sig_type=std_logic lab=d1}
+N 620 570 620 500 {}
+N 380 630 380 720 {}
+N 580 600 580 720 {}
+N 820 600 820 720 {}
+N -100 500 -100 720 {}
+N -100 500 620 500 {}
+N -100 720 820 720 {}
+N 420 600 420 740 {}
+C {lab_pin.sym} 420 740 0 0 {name=l25 sig_type=std_logic lab=o1}
+N 780 570 780 480 {}
+N 1000 570 1000 480 {}
+N 220 630 220 760 {}
+N -120 480 -120 760 {}
+N -120 480 1000 480 {}
+N -120 760 220 760 {}
+C {lab_pin.sym} -120 480 0 0 {name=l26 sig_type=std_logic lab=out2}
+N 220 570 220 460 {}
+N 380 570 380 460 {}
+N 20 630 20 780 {}
+N 240 600 240 780 {}
+N 360 600 360 780 {}
+N -140 460 -140 780 {}
+N -140 460 380 460 {}
+N -140 780 360 780 {}
+N -20 600 -20 800 {}
+C {lab_pin.sym} -20 800 0 0 {name=l27 sig_type=std_logic lab=vbp}
+T {output} -200 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MC1
 W=0.42
 L=1
 nf=1
@@ -405,13 +290,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 630 0 1 {name=l92 sig_type=std_logic lab=out3}
-C {lab_pin.sym} 1280 660 0 0 {name=l93 sig_type=std_logic lab=out2}
-C {lab_pin.sym} 1320 690 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 660 0 1 {name=l95 sig_type=std_logic lab=vss}
-T {third stage to the rail} 1340 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 880 0 0 {name=MC2
-W=1
+C {lab_pin.sym} 20 1230 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1200 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1200 0 0 {name=MC2
+W=2
 L=4
 nf=1
 mult=1
@@ -424,12 +306,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 910 0 1 {name=l96 sig_type=std_logic lab=out3}
-C {lab_pin.sym} -20 880 0 0 {name=l97 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 850 0 1 {name=l98 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 20 880 0 1 {name=l99 sig_type=std_logic lab=vout}
-T {third stage load, half the bias} 40 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 880 0 0 {name=M11
+C {lab_pin.sym} 220 1170 0 1 {name=l30 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 220 1200 0 1 {name=l31 sig_type=std_logic lab=vout}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=M11
 W=0.42
 L=1
 nf=1
@@ -443,12 +322,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 280 910 0 1 {name=l100 sig_type=std_logic lab=out}
-C {lab_pin.sym} 240 880 0 0 {name=l101 sig_type=std_logic lab=out3}
-C {lab_pin.sym} 280 850 0 1 {name=l102 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 280 880 0 1 {name=l103 sig_type=std_logic lab=vout}
-T {output inverter, long to limit crowbar} 300 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 880 0 0 {name=M12
+T {long to limit crowbar} 340 1250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1170 0 1 {name=l32 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 420 1200 0 1 {name=l33 sig_type=std_logic lab=vout}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1200 0 0 {name=M12
 W=0.42
 L=1
 nf=1
@@ -462,24 +339,29 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 540 850 0 1 {name=l104 sig_type=std_logic lab=out}
-C {lab_pin.sym} 500 880 0 0 {name=l105 sig_type=std_logic lab=out3}
-C {lab_pin.sym} 540 910 0 1 {name=l106 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 880 0 1 {name=l107 sig_type=std_logic lab=vss}
-T {output inverter, long to limit crowbar} 560 920 0 0 0.2 0.2 {}
-C {capa.sym} 780 880 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 780 850 0 1 {name=l108 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 780 910 0 1 {name=l109 sig_type=std_logic lab=vss}
-T {wire load} 820 920 0 0 0.2 0.2 {}
-C {capa.sym} 1040 880 0 0 {name=C4 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1040 850 0 1 {name=l110 sig_type=std_logic lab=out2}
-C {lab_pin.sym} 1040 910 0 1 {name=l111 sig_type=std_logic lab=vss}
-T {wire load} 1080 920 0 0 0.2 0.2 {}
-C {capa.sym} 1300 880 0 0 {name=C5 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1300 850 0 1 {name=l112 sig_type=std_logic lab=out3}
-C {lab_pin.sym} 1300 910 0 1 {name=l113 sig_type=std_logic lab=vss}
-T {wire load} 1340 920 0 0 0.2 0.2 {}
-C {capa.sym} 0 1100 0 0 {name=C6 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1070 0 1 {name=l114 sig_type=std_logic lab=out}
-C {lab_pin.sym} 0 1130 0 1 {name=l115 sig_type=std_logic lab=vss}
-T {wire load} 40 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1230 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1200 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {capa.sym} 800 1200 0 0 {name=C5 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 800 1230 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {capa.sym} 1000 1200 0 0 {name=C6 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1000 1230 0 1 {name=l37 sig_type=std_logic lab=vss}
+N 620 1170 620 1100 {}
+N 1000 1170 1000 1100 {}
+N 420 1230 420 1300 {}
+N -100 1100 -100 1300 {}
+N -100 1100 1000 1100 {}
+N -100 1300 420 1300 {}
+C {lab_pin.sym} -100 1100 0 0 {name=l38 sig_type=std_logic lab=out}
+N -20 1200 -20 1320 {}
+C {lab_pin.sym} -20 1320 0 0 {name=l39 sig_type=std_logic lab=out2}
+N 20 1170 20 1080 {}
+N 800 1170 800 1080 {}
+N 220 1230 220 1340 {}
+N 380 1200 380 1340 {}
+N 580 1200 580 1340 {}
+N -120 1080 -120 1340 {}
+N -120 1080 800 1080 {}
+N -120 1340 580 1340 {}
+C {lab_pin.sym} -120 1080 0 0 {name=l40 sig_type=std_logic lab=out3}
+N 180 1200 180 1360 {}
+C {lab_pin.sym} 180 1360 0 0 {name=l41 sig_type=std_logic lab=vbp}
