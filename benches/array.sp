@@ -1,25 +1,50 @@
-array: output and input power in one configuration at its input
+array: output and input power in one configuration, or delivered current into a stepped output
 .param vdd=0.5 vout_rail=1.5
-.param vin={vdd} config=2 iload=10u fclk=1e6 tedge=10n tdead=10n
-.param tper={1/fclk} pw={tper/2-tdead-tedge} tdel={tdead-tedge/2}
-.param rcell=36k drop={iload*config/12*rcell}
+.param vin={vdd} config=2 iload=10u fclk=1.25e6 stepped=0
+.param tedge=5n tgap=10n tboost=40n tfall=10n
+.param tper={1/fclk} pw={tper/2-tgap-tedge} bw={pw-tboost-tfall}
+.param rcell=30k drop={iload*config/12*rcell}
 
-* input source, phases at the input level, controller lines at the rail
+* input source and controller lines at the rail
 vsrc src 0 {vin}
 rsrc src vin 10
-vph1 p1src 0 pulse(0 {vin} {tdel} {tedge} {tedge} {pw} {tper})
-vph2 p2src 0 pulse(0 {vin} {tdel+tper/2} {tedge} {tedge} {pw} {tper})
-rph1 p1src phi1 300
-rph2 p2src phi2 300
 vs0 split0 0 {(config==2)*vout_rail}
 vs1 split1 0 {(config==3)*vout_rail}
 vs2 split2 0 {((config==2)+(config==4))*vout_rail}
 vs3 split3 0 {((config==2)+(config==3))*vout_rail}
 
+* phases and boosts from inverter pairs on the output, as noc gives them
+.subckt linedrv a y vdd vss
+xp1 m a vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xn1 m a vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xp2 y m vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+xn2 y m vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
+.ends linedrv
+* inputs swing to 1.95 V so that the first pfet is off at any output level
+vp1 sp1 0 pulse(0 1.95 0 {tedge} {tedge} {pw} {tper})
+vp2 sp2 0 pulse(0 1.95 {tper/2} {tedge} {tedge} {pw} {tper})
+vb1 sb1 0 pulse(0 1.95 {tboost} {tedge} {tedge} {bw} {tper})
+vb2 sb2 0 pulse(0 1.95 {tper/2+tboost} {tedge} {tedge} {bw} {tper})
+vline vout vline 0
+xd1 sp1 phi1 vline 0 linedrv
+xd2 sp2 phi2 vline 0 linedrv
+xd3 sb1 bst1 vline 0 linedrv
+xd4 sb2 bst2 vline 0 linedrv
+cw1 phi1 0 0.2p
+cw2 phi2 0 0.2p
+cw3 bst1 0 0.2p
+cw4 bst2 0 0.2p
+
 .include $ROOT/circuits/array.spice
-xarray vin vout phi1 phi2 split0 split1 split2 split3 run 0 array
+xarray vin vout phi1 phi2 bst1 bst2 split0 split1 split2 split3 run 0 array
 cload vout 0 100p
-iload vout 0 {iload}
+iload vout 0 {iload*(1-stepped)}
+
+* stepped output: a source behind 10 Ohm, 0.75 to 1.05 V in 8 us steps
+vstep step 0 pwl(0 0.75 8u 0.75 8.05u 0.85 16u 0.85 16.05u 0.95 24u 0.95 24.05u 1.05 32u 1.05)
+rstep vout step {stepped ? 10 : 1e12}
+vflag flag 0 {stepped}
+vdemand demand 0 {iload*(1-stepped)*1e6}
 
 * stage nodes and flying caps start near their loaded levels; pos is a cell's place in its path
 .param pos1={0-config*floor(0/config)+1}
@@ -34,7 +59,7 @@ iload vout 0 {iload}
 .param pos10={9-config*floor(9/config)+1}
 .param pos11={10-config*floor(10/config)+1}
 .param pos12={11-config*floor(11/config)+1}
-.ic v(vout)={vin*(config+1)-config*drop}
+.ic v(vout)={stepped ? 0.75 : vin*(config+1)-config*drop}
 + v(xarray.n1)={vin*(pos1+1)-pos1*drop}
 + v(xarray.o2)={vin*(pos2+1)-pos2*drop}
 + v(xarray.o3)={vin*(pos3+1)-pos3*drop}
@@ -80,10 +105,10 @@ iload vout 0 {iload}
 
 .control
 set num_threads=1
-save v(vin) v(vout) i(vsrc) v(phi1) v(run)
-tran 2n 24u
+save v(vin) v(vout) i(vsrc) v(phi1) v(run) i(vstep) i(vline) v(flag) v(demand) v(xarray.vg) v(xarray.xcell1.bot1) v(xarray.xcell12.bot1) v(bst1) v(xarray.pua1) v(xarray.pub1) v(xarray.n1) v(xarray.o2)
+tran 2n 32u
 set wr_singlescale
 set wr_vecnames
-wrdata array.txt v(vin) v(vout) i(vsrc) v(phi1) v(run)
+wrdata array.txt v(vin) v(vout) i(vsrc) v(phi1) v(run) i(vstep) i(vline) v(flag) v(demand) v(xarray.vg) v(xarray.xcell1.bot1) v(xarray.xcell12.bot1) v(bst1) v(xarray.pua1) v(xarray.pub1) v(xarray.n1) v(xarray.o2)
 .endc
 .end

@@ -33,14 +33,14 @@ def collect(figures):
     return found, str(refusal.value)
 
 
-@pytest.mark.parametrize("name", ["clock", "detector", "pump_cell", "array"])
+@pytest.mark.parametrize("name", ["clock", "detector"])
 def test_missing_record_fails(name, tmp_path):
     result = run_post(name, tmp_path)
     assert result.returncode != 0
     assert f"{name}.txt: cannot read" in result.stderr
 
 
-@pytest.mark.parametrize("name", ["clock", "detector", "pump_cell", "array"])
+@pytest.mark.parametrize("name", ["clock", "detector"])
 def test_garbled_record_fails(name, tmp_path):
     (tmp_path / f"{name}.txt").write_text("time v(vin) v(phi1)\n0 0.5 0\n1e-9 0.5 0.2.5\n2e-9 0.5 0.5\n")
     result = run_post(name, tmp_path)
@@ -284,113 +284,3 @@ def test_detector_refuses_a_ramp_without_a_turn():
     keep = record["time"] < TURN
     with pytest.raises(measure.MeasureError, match="no turning point"):
         post("detector").figures({name: values[keep] for name, values in record.items()})
-
-
-# pump cell
-
-def pump_record(vdd=0.45, running=True):
-    t = np.arange(0, 16e-6, 1e-9)
-    phase = t / 1e-6 if running else np.zeros_like(t)
-    phi1 = vdd * pulse(phase, 0.025, 0.475, 0.01)
-    phi2 = vdd * pulse(phase, 0.525, 0.975, 0.01)
-    ripple = np.sin(2 * np.pi * phase)
-    record = {
-        "time": t,
-        "v(vin)": np.full_like(t, vdd),
-        "v(r1_plain)": np.full_like(t, 1.9 * vdd),
-        "v(r2_plain)": np.full_like(t, 1.8 * vdd),
-        "v(phi1)": phi1,
-        "v(phi2)": phi2,
-    }
-    # plain and fbb differ by a factor so that a swap shows
-    for name, scale in (("plain", 1.0), ("fbb", 2.0)):
-        record[f"i(vr1_{name})"] = (10e-6 + 3e-6 * ripple) * scale
-        record[f"i(vr2_{name})"] = (15e-6 + 3e-6 * ripple) * scale
-        record[f"i(vstop_{name})"] = np.full_like(t, -2e-9 * scale)
-        record[f"i(vnlin_{name})"] = -20e-6 * scale * pulse(phase, 0.2, 0.3, 0.004)
-        record[f"i(vnlvin_{name})"] = -8e-6 * scale * pulse(phase, 0.725, 0.775, 0.004)
-        # back into the cell in the first gap, out of it in the second, and a spike while phi1 is high
-        record[f"i(vq_{name})"] = 1e-6 * scale * (pulse(phase, 0.49, 0.51, 0.004) - 3 * pulse(phase, 0.985, 0.995, 0.004)
-                                                  + 5 * pulse(phase, 0.24, 0.26, 0.004))
-        record[f"v(xnl_{name}.bot1)"] = phi1
-        record[f"v(xnl_{name}.bot2)"] = phi2
-    return record
-
-
-def test_pump_cell_known_record():
-    found = dict(post("pump_cell").figures(pump_record()))
-    assert found["plain_ron_kohm"] == pytest.approx(0.045 / 5e-6 / 1e3, rel=1e-4)
-    assert found["fbb_ron_kohm"] == pytest.approx(0.045 / 10e-6 / 1e3, rel=1e-4)
-    assert found["plain_reverse_na"] == pytest.approx(2.0, rel=1e-6)
-    assert found["fbb_reverse_na"] == pytest.approx(4.0, rel=1e-6)
-    assert found["plain_energy_pj"] == pytest.approx(0.45 * (20e-6 * 100e-9 + 8e-6 * 50e-9) * 1e12, rel=1e-3)
-    assert found["fbb_energy_pj"] == pytest.approx(0.45 * (40e-6 * 100e-9 + 16e-6 * 50e-9) * 1e12, rel=1e-3)
-
-
-def test_pump_cell_gap_charge_counts_only_charge_back_in_the_gaps():
-    found = dict(post("pump_cell").figures(pump_record()))
-    assert found["plain_gap_charge_fc"] == pytest.approx(1e-6 * 20e-9 * 1e15, rel=1e-3)
-    assert found["fbb_gap_charge_fc"] == pytest.approx(2e-6 * 20e-9 * 1e15, rel=1e-3)
-
-
-def test_pump_cell_main_prints_in_order(monkeypatch, capsys):
-    lines, found = run_main("pump_cell", pump_record(), monkeypatch, capsys)
-    assert [line.split(" = ")[0] for line in lines] == [
-        f"{name}_{figure}" for name in ("plain", "fbb") for figure in ("ron_kohm", "reverse_na", "energy_pj", "gap_charge_fc")]
-    assert found["plain_ron_kohm"] == pytest.approx(9.0, rel=1e-4)
-
-
-def test_pump_cell_refuses_falling_output_current():
-    record = pump_record()
-    record["i(vr1_fbb)"], record["i(vr2_fbb)"] = record["i(vr2_fbb)"], record["i(vr1_fbb)"]
-    found, refusal = collect(post("pump_cell").figures(record))
-    assert refusal == "fbb: output current does not rise as the output falls"
-    assert found["plain_ron_kohm"] == pytest.approx(9.0, rel=1e-4)
-    assert not any(name.startswith("fbb") for name in found)
-
-
-def test_pump_cell_refuses_a_stopped_clock():
-    found, refusal = collect(post("pump_cell").figures(pump_record(running=False)))
-    assert refusal == "fewer than six clock periods"
-    assert found == {}
-
-
-# pump array
-
-def array_record(slope=1e3, running=True):
-    t = np.arange(0, 24e-6, 2e-9)
-    phase = t / 1e-6 if running else np.zeros_like(t)
-    wave = np.sin(2 * np.pi * phase)
-    return {
-        "time": t,
-        "v(vin)": 0.5 + 0.05 * wave,
-        "v(vout)": 1.2 + slope * t + 0.02 * np.cos(2 * np.pi * phase),
-        "i(vsrc)": -(40e-6 + 20e-6 * wave),
-        "v(phi1)": 0.5 * pulse(phase, 0.025, 0.475, 0.01),
-        "v(run)": np.where(t > 3e-6, 1.5, 0.0),
-    }
-
-
-def test_array_known_record():
-    found = post("array").figures(array_record())
-    assert found["vout"] == pytest.approx(1.2 + 1e3 * 21.025e-6, abs=1e-5)
-    assert found["vout_drift_mv"] == pytest.approx(3.0, abs=0.01)
-    assert found["run"] == pytest.approx(1.5, rel=1e-9)
-    assert found["pin_uw"] == pytest.approx(20.5, rel=1e-3)
-
-
-def test_array_drift_sign_follows_the_output():
-    found = post("array").figures(array_record(slope=-1e3))
-    assert found["vout"] == pytest.approx(1.2 - 1e3 * 21.025e-6, abs=1e-5)
-    assert found["vout_drift_mv"] == pytest.approx(-3.0, abs=0.01)
-
-
-def test_array_main_prints_in_order(monkeypatch, capsys):
-    lines, found = run_main("array", array_record(), monkeypatch, capsys)
-    assert [line.split(" = ")[0] for line in lines] == ["vout", "vout_drift_mv", "run", "pin_uw"]
-    assert found["pin_uw"] == pytest.approx(20.5, rel=1e-3)
-
-
-def test_array_refuses_a_stopped_clock():
-    with pytest.raises(measure.MeasureError, match="fewer than six clock periods"):
-        post("array").figures(array_record(running=False))

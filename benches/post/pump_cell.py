@@ -6,41 +6,124 @@ import numpy as np
 sys.path.insert(0, "tools")
 import measure  # noqa: E402
 
-VARIANTS = ("plain", "fbb")
+PFET = "@m.x{cell}.xmp{side}.msky130_fd_pr__pfet_01v8_lvt[id]"
+
+
+def last_periods(t, clock, level, count=4):
+    edges = measure.crossings(t, clock, level, "rise")
+    if len(edges) < count + 2:
+        raise measure.MeasureError(f"fewer than {count + 2} clock periods")
+    return float(edges[-count - 1]), float(edges[-1]), count
+
+
+def windowed(t, y, mask, t0, t1):
+    """Integral of y over the samples where mask holds, between t0 and t1."""
+    inside = (t >= t0) & (t <= t1)
+    return measure.integral(t, np.where(mask & inside, y, 0.0), t0, t1)
+
+
+def ron(t, near, far, step, t0, t1):
+    near = measure.average(t, near, t0, t1)
+    far = measure.average(t, far, t0, t1)
+    if not far > near:
+        raise measure.MeasureError("output current does not rise as the output falls")
+    return step / (far - near)
+
+
+def reverse_current(t, phase, level, first, second, t0, t1):
+    """Average reverse current of both pfets, each integrated over its own off half.
+
+    The first pfet is off while phase is low and the second while it is high; a pfet's
+    drain current is positive in the forward direction, from its plate to out.
+    """
+    low = phase < level
+    charge = windowed(t, np.clip(-first, 0, None), low, t0, t1) + windowed(t, np.clip(-second, 0, None), ~low, t0, t1)
+    return charge / (t1 - t0)
+
+
+def edge_charge(t, current, first, second, level, t0, t1, periods):
+    """Charge from out back into the cell while neither side conducts, per plate edge."""
+    gap = (first < level) & (second < level)
+    return windowed(t, np.clip(-current, 0, None), gap, t0, t1) / (2 * periods)
+
+
+def plate_edge(t, phase, plate, vout, vin, t0, t1):
+    """Longest delay from a phase line's rise to its plate reaching 90% of vin."""
+    delays = []
+    ups = measure.crossings(t, plate, 0.9 * vin, "rise")
+    for start in measure.crossings(t, phase, vout / 2, "rise"):
+        if t0 <= start < t1:
+            later = ups[ups > start]
+            if not len(later):
+                raise measure.MeasureError("a plate does not rise after its phase")
+            delays.append(float(later[0] - start))
+    if not delays:
+        raise measure.MeasureError("no phase edge in the window")
+    return max(delays)
+
+
+def drawn(t, current, t0, t1):
+    """Charge a driver delivers into its line, counting only what it draws from its supply."""
+    return measure.integral(t, np.clip(-current, 0, None), t0, t1)
 
 
 def figures(data):
     """Yields each figure as it is found, so that those ahead of a refusal are still printed."""
     t = data["time"]
-    vdd = float(np.median(data["v(vin)"]))
-    dv = float(np.median(data["v(r1_plain)"] - data["v(r2_plain)"]))
-    phase = data["v(phi1)"]
+    vin = float(np.median(data["v(vin)"]))
+    vout = float(np.median(data["v(vout)"]))
+    step = float(np.median(data["v(r1)"] - data["v(r2)"]))
+    if not step > 0:
+        raise measure.MeasureError("no output step between the two held outputs")
 
-    # last four whole periods
-    edges = measure.crossings(t, phase, vdd / 2, "rise")
-    if len(edges) < 6:
-        raise measure.MeasureError("fewer than six clock periods")
-    t0, t1 = float(edges[-5]), float(edges[-1])
-    periods = 4
+    a0, a1, count = last_periods(t, data["v(pa1)"], vout / 2)
+    b0, b1, _ = last_periods(t, data["v(pb1)"], vout / 2)
+    c0, c1, _ = last_periods(t, data["v(pc1)"], vout / 2)
+    n0, n1, _ = last_periods(t, data["v(pn1)"], vout / 2)
+    l0, l1, _ = last_periods(t, data["v(ln1)"], vin / 2)
 
-    for name in VARIANTS:
-        near = measure.average(t, data[f"i(vr1_{name})"], t0, t1)
-        far = measure.average(t, data[f"i(vr2_{name})"], t0, t1)
-        if not far > near:
-            raise measure.MeasureError(f"{name}: output current does not rise as the output falls")
-        yield f"{name}_ron_kohm", dv / (far - near) / 1e3
+    # boosted cell
+    yield "ron_kohm", ron(t, data["i(vr1)"], data["i(vr2)"], step, a0, a1) / 1e3
+    for name, cell, phase, t0, t1 in (("1mhz", "q1", "v(pb1)", b0, b1), ("3mhz", "q3", "v(pc1)", c0, c1)):
+        first, second = (data[PFET.format(cell=cell, side=side)] for side in (1, 2))
+        yield f"reverse_{name}_na", reverse_current(t, data[phase], vout / 2, first, second, t0, t1) * 1e9
 
-        reverse = -measure.average(t, data[f"i(vstop_{name})"], t0, t1)
-        yield f"{name}_reverse_na", reverse * 1e9
+    vg = float(np.max(data["v(un1)"][(t >= n0) & (t <= n1)]))
+    supply = vin * measure.integral(t, -(data["i(vnlin)"] + data["i(vnlvin)"]), n0, n1)
+    rail = vout * measure.integral(t, -data["i(vnlvout)"], n0, n1)
+    lines = vout * sum(drawn(t, data[f"i(v.xcn.v{line})"], n0, n1) for line in ("p1", "p2", "b1", "b2"))
+    lines += vg * sum(drawn(t, data[f"i(v.xcn.v{line})"], n0, n1) for line in ("u1", "u2"))
+    yield "energy_vin_pj", supply / count * 1e12
+    yield "energy_vout_pj", (rail + lines) / count * 1e12
+    yield "energy_pj", (supply + rail + lines) / count * 1e12
+    yield "edge_charge_fc", edge_charge(t, data["i(vr1)"], data["v(ba1)"], data["v(ba2)"], vout / 2,
+                                        a0, a1, count) * 1e15
 
-        drawn = -(data[f"i(vnlin_{name})"] + data[f"i(vnlvin_{name})"]) * vdd
-        yield f"{name}_energy_pj", measure.integral(t, drawn, t0, t1) / periods * 1e12
+    # levels inside the boosted cell, over the resistance run
+    inside = (t >= a0) & (t <= a1)
+    instage = float(np.median(data["v(instage)"]))
+    hold = float(np.median(data["v(r1)"]))
+    yield "plate_high_v", float(np.max(data["v(xr1.bot1)"][inside]))
+    yield "plate_edge_ns", plate_edge(t, data["v(pa1)"], data["v(xr1.bot1)"], vout, vin, a0, a1) * 1e9
+    yield "drive_n_v", float(np.max(data["v(xr1.gn1)"][inside])) - instage
+    yield "drive_p_v", hold - float(np.min(data["v(xr1.gp1)"][inside]))
+    yield "off_p_v", float(np.max(data["v(xr1.gp1)"][inside])) - hold
 
-        # charge from the output back into the cell while both bottom plates are low
-        inside = (t >= t0) & (t <= t1)
-        gap = (data[f"v(xnl_{name}.bot1)"] < vdd / 2) & (data[f"v(xnl_{name}.bot2)"] < vdd / 2) & inside
-        back = np.where(gap, np.clip(data[f"i(vq_{name})"], 0, None), 0.0)
-        yield f"{name}_gap_charge_fc", measure.integral(t, back, t0, t1) / periods * 1e15
+    # idle cell: no back path from its output, plates held low
+    yield "idle_back_na", -measure.average(t, data["i(vidle)"], a0, a1) * 1e9
+    yield "idle_plate_v", float(max(np.max(data["v(xidle.bot1)"][inside]), np.max(data["v(xidle.bot2)"][inside])))
+
+    # plain cell, on input-level phases
+    yield "plain_ron_kohm", ron(t, data["i(vplain1)"], data["i(vplain2)"], step, a0, a1) / 1e3
+    for name, cell, phase, t0, t1 in (("1mhz", "plainq1", "v(lb1)", b0, b1), ("3mhz", "plainq3", "v(lc1)", c0, c1)):
+        first, second = (data[PFET.format(cell=cell, side=side)] for side in (1, 2))
+        yield f"plain_reverse_{name}_na", reverse_current(t, data[phase], vin / 2, first, second, t0, t1) * 1e9
+    supply = vin * measure.integral(t, -(data["i(vplin)"] + data["i(vplvin)"]), l0, l1)
+    lines = vin * sum(drawn(t, data[f"i(v.xcn.v{line})"], l0, l1) for line in ("l1", "l2"))
+    yield "plain_energy_vin_pj", (supply + lines) / count * 1e12
+    yield "plain_energy_pj", (supply + lines) / count * 1e12
+    yield "plain_edge_charge_fc", edge_charge(t, data["i(vplain1)"], data["v(la1)"], data["v(la2)"], vin / 2,
+                                              a0, a1, count) * 1e15
 
 
 def main():

@@ -28,8 +28,8 @@ spiceprefix=X
 C {lab_pin.sym} 20 -30 0 1 {name=l8 sig_type=std_logic lab=top1}
 C {lab_pin.sym} -20 0 0 0 {name=l9 sig_type=std_logic lab=top2}
 C {lab_pin.sym} 20 30 0 1 {name=l10 sig_type=std_logic lab=in}
-C {lab_pin.sym} 20 0 0 1 {name=l11 sig_type=std_logic lab=top2}
-T {body on gate: forward bias when on} 40 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 0 0 1 {name=l11 sig_type=std_logic lab=in}
+T {36 um: about 4.6 kOhm at tt, 0.5 V} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 0 0 0 {name=MP1
 W=16
 L=0.35
@@ -47,8 +47,8 @@ spiceprefix=X
 C {lab_pin.sym} 270 30 0 1 {name=l12 sig_type=std_logic lab=top1}
 C {lab_pin.sym} 230 0 0 0 {name=l13 sig_type=std_logic lab=top2}
 C {lab_pin.sym} 270 -30 0 1 {name=l14 sig_type=std_logic lab=out}
-C {lab_pin.sym} 270 0 0 1 {name=l15 sig_type=std_logic lab=top2}
-T {body on gate: forward bias when on} 290 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 270 0 0 1 {name=l15 sig_type=std_logic lab=out}
+T {16 um: about 4 kOhm at tt, 0.5 V} 290 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=C1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=12 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l16 sig_type=std_logic lab=top1}
 C {lab_pin.sym} 500 30 0 0 {name=l17 sig_type=std_logic lab=bot1}
@@ -230,8 +230,8 @@ spiceprefix=X
 C {lab_pin.sym} 270 630 0 1 {name=l54 sig_type=std_logic lab=bot1}
 C {lab_pin.sym} 230 600 0 0 {name=l55 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 270 570 0 1 {name=l56 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 270 600 0 1 {name=l57 sig_type=std_logic lab=d1}
-T {body on gate} 290 640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 270 600 0 1 {name=l57 sig_type=std_logic lab=vin}
+T {12 um: about 5.5 kOhm at tt} 290 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 600 0 0 {name=MD1B
 W=28
 L=0.35
@@ -249,8 +249,8 @@ spiceprefix=X
 C {lab_pin.sym} 520 570 0 1 {name=l58 sig_type=std_logic lab=bot1}
 C {lab_pin.sym} 480 600 0 0 {name=l59 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 520 630 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 600 0 1 {name=l61 sig_type=std_logic lab=d1}
-T {body on gate} 540 640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 600 0 1 {name=l61 sig_type=std_logic lab=vss}
+T {28 um: about 6 kOhm at tt} 540 640 0 0 0.2 0.2 {}
 C {capa.sym} 750 600 0 0 {name=CD1 m=1 value=10f footprint=1206 device="wire load"}
 C {lab_pin.sym} 750 570 0 0 {name=l62 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 750 630 0 0 {name=l63 sig_type=std_logic lab=vss}
@@ -272,8 +272,8 @@ spiceprefix=X
 C {lab_pin.sym} 1020 570 0 1 {name=l64 sig_type=std_logic lab=top2}
 C {lab_pin.sym} 980 600 0 0 {name=l65 sig_type=std_logic lab=top1}
 C {lab_pin.sym} 1020 630 0 1 {name=l66 sig_type=std_logic lab=in}
-C {lab_pin.sym} 1020 600 0 1 {name=l67 sig_type=std_logic lab=top1}
-T {body on gate: forward bias when on} 1040 640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 600 0 1 {name=l67 sig_type=std_logic lab=in}
+T {36 um: about 4.6 kOhm at tt, 0.5 V} 1040 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 600 0 0 {name=MP2
 W=16
 L=0.35
@@ -291,8 +291,8 @@ spiceprefix=X
 C {lab_pin.sym} 1270 630 0 1 {name=l68 sig_type=std_logic lab=top2}
 C {lab_pin.sym} 1230 600 0 0 {name=l69 sig_type=std_logic lab=top1}
 C {lab_pin.sym} 1270 570 0 1 {name=l70 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1270 600 0 1 {name=l71 sig_type=std_logic lab=top1}
-T {body on gate: forward bias when on} 1290 640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1270 600 0 1 {name=l71 sig_type=std_logic lab=out}
+T {16 um: about 4 kOhm at tt, 0.5 V} 1290 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C2 model=cap_mim_m3_1 W=31.5 L=31.5 MF=12 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l72 sig_type=std_logic lab=top2}
 C {lab_pin.sym} 0 930 0 0 {name=l73 sig_type=std_logic lab=bot2}
@@ -474,8 +474,8 @@ spiceprefix=X
 C {lab_pin.sym} 1270 1230 0 1 {name=l110 sig_type=std_logic lab=bot2}
 C {lab_pin.sym} 1230 1200 0 0 {name=l111 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1270 1170 0 1 {name=l112 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 1270 1200 0 1 {name=l113 sig_type=std_logic lab=d2}
-T {body on gate} 1290 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1270 1200 0 1 {name=l113 sig_type=std_logic lab=vin}
+T {12 um: about 5.5 kOhm at tt} 1290 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=MD2B
 W=28
 L=0.35
@@ -493,8 +493,8 @@ spiceprefix=X
 C {lab_pin.sym} 20 1470 0 1 {name=l114 sig_type=std_logic lab=bot2}
 C {lab_pin.sym} -20 1500 0 0 {name=l115 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 20 1530 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1500 0 1 {name=l117 sig_type=std_logic lab=d2}
-T {body on gate} 40 1540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1500 0 1 {name=l117 sig_type=std_logic lab=vss}
+T {28 um: about 6 kOhm at tt} 40 1540 0 0 0.2 0.2 {}
 C {capa.sym} 250 1500 0 0 {name=CD2 m=1 value=10f footprint=1206 device="wire load"}
 C {lab_pin.sym} 250 1470 0 0 {name=l118 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 250 1530 0 0 {name=l119 sig_type=std_logic lab=vss}
