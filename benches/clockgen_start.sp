@@ -7,26 +7,19 @@
 vsrc src 0 PWL(0 0 0.5u 0 0.51u 0.45)
 rsrc src vin 1k
 cpin vin 0 550p
-vrail vout 0 0
-xclk vin vout 0 0 0 phi1 phi2 ck 0 clockgen
-
-xn1 q1 phi1 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=12 m=12
-xp1 q1 phi1 vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=12 m=12
-xn2 q2 phi2 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=12 m=12
-xp2 q2 phi2 vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=12 m=12
-cw1 phi1 0 0.2p
-cw2 phi2 0 0.2p
+vrefs refs 0 0.3
+rref refs vref 10k
+xclk vin 0 vref 0 0 0 0 phi1 phi2 bst1 bst2 ck 0 clockgen
 
 .control
 set num_threads=1
-save v(vin) v(ck) v(phi1) v(phi2) v(xclk.vosc)
+save v(vin) v(xclk.vosc) v(xclk.rob) v(xclk.nwell)
 tran 2n 10u uic
-* vosc is still near 0 V at the first edge of each line, which only follows the rising input
-meas tran phi1_rise2 when v(phi1)=0.2 rise=2
-meas tran phi2_rise2 when v(phi2)=0.2 rise=2
+* the ring runs on vosc alone; the level shifter and noc wait for the output rail
+meas tran ring_rise3 when v(xclk.rob)=0.1 rise=3
 meas tran vosc_end avg v(xclk.vosc) from=8u to=10u
-let phi1_start_us = (phi1_rise2 - 0.5u) * 1e6
-let phi2_start_us = (phi2_rise2 - 0.5u) * 1e6
-print phi1_start_us phi2_start_us vosc_end
+meas tran well_end avg v(xclk.nwell) from=8u to=10u
+let ring_start_us = (ring_rise3 - 0.5u) * 1e6
+print ring_start_us vosc_end well_end
 .endc
 .end

@@ -1,7 +1,7 @@
 * clock chain
-.subckt clockgen vin vout sel0 sel1 sel2 phi1 phi2 ck vss
-xovc vin vosc sel0 sel1 sel2 vout vss ovc
-xring vosc ro vss ring
-xbuf ro vosc vin ck vss clkbuf
-xnoc ck phi1 phi2 vin vss noc
+.subckt clockgen vin vout vref sel0 sel1 sel2 skip phi1 phi2 bst1 bst2 ck vss
+xovc vin vosc nwell sel0 sel1 sel2 vout vref vss ovc
+xring vosc nwell vref ro rob vss ring
+xshift ro rob vref ck ckb vout vss lvlshift
+xnoc ck skip phi1 phi2 bst1 bst2 vout vss noc
 .ends clockgen
