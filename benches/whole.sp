@@ -4,6 +4,9 @@ Yerlo whole circuit at one input voltage and load
 .param rload = 1e15
 .param config = 0
 .param tstop = 40u
+* a source step to vstep at tstep, none while vstep is 0
+.param vstep = 0
+.param tstep = 10u
 .param nstage = 'config > 0 ? config : (vin < 0.38 ? 4 : (vin < 0.47 ? 3 : 2))'
 * drop across a cell at the load, about 36 kOhm a cell at 0.5 V
 .param drop = 'iload * nstage / 12 * 36k'
@@ -15,7 +18,7 @@ Yerlo whole circuit at one input voltage and load
 .include $ROOT/circuits/controller.spice
 
 * harvester: 1 kOhm, raised by 1 kOhm times the filtered input current
-bsource source 0 v = {vin} + v(compensation)
+bsource source 0 v = {vin} + ({vstep} > 0 ? {vstep} - {vin} : 0) * min(max((time - {tstep}) / 100n, 0), 1) + v(compensation)
 rsource source sense 1k
 vsense sense pin 0
 hcurrent raw 0 vsense 1k
@@ -58,6 +61,7 @@ rload load 0 {rload}
 .param position12 = '11 - nstage * floor(11 / nstage) + 1'
 .ic v(vout) = 'vin * (nstage + 1) - nstage * drop'
 + v(compensation) = '1k * ((nstage + 1) * iload + 10u)'
++ v(xdut.xstarter.rel) = 'vin * (nstage + 1) - nstage * drop' v(xdut.xstarter.relb) = 0
 + v(xdut.xdetector.tap_low) = '0.789 * vin' v(xdut.xdetector.tap_high) = '0.638 * vin'
 + v(xdut.xarray.n1) = 'vin * (position1 + 1) - position1 * drop'
 + v(xdut.xarray.o2) = 'vin * (position2 + 1) - position2 * drop'
@@ -107,7 +111,7 @@ rload load 0 {rload}
 .control
 set num_threads=1
 save v(pin) i(vsense) v(vout) i(vload) v(xdut.ck)
-save v(xdut.run) v(xdut.lo1) v(xdut.lo2) v(xdut.clk) v(xdut.split0) v(xdut.split1) v(xdut.split2) v(xdut.split3)
+save v(xdut.run) v(xdut.lo1) v(xdut.lo2) v(xdut.bst1) v(xdut.skip) v(xdut.xarray.vg) v(xdut.split0) v(xdut.split1) v(xdut.split2) v(xdut.split3)
 save v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.xclock.vosc) v(xdut.phi1) v(xdut.phi2)
 save v(xdut.xarray.o9) v(xdut.xarray.i10) v(xdut.xarray.i9) v(xdut.xarray.o2)
 run
@@ -118,6 +122,6 @@ let ck = v(xdut.ck)
 set wr_singlescale
 set wr_vecnames
 wrdata whole.txt vpin iin v(vout) iout ck
-wrdata nodes.txt v(xdut.run) v(xdut.lo1) v(xdut.lo2) v(xdut.clk) v(xdut.split0) v(xdut.split1) v(xdut.split2) v(xdut.split3) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.xclock.vosc) v(xdut.phi1) v(xdut.phi2) v(xdut.xarray.o9) v(xdut.xarray.i10) v(xdut.xarray.i9) v(xdut.xarray.o2)
+wrdata nodes.txt v(xdut.run) v(xdut.lo1) v(xdut.lo2) v(xdut.bst1) v(xdut.skip) v(xdut.xarray.vg) v(xdut.split0) v(xdut.split1) v(xdut.split2) v(xdut.split3) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.xclock.vosc) v(xdut.phi1) v(xdut.phi2) v(xdut.xarray.o9) v(xdut.xarray.i10) v(xdut.xarray.i9) v(xdut.xarray.o2)
 .endc
 .end
