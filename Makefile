@@ -10,7 +10,7 @@ netlists := $(patsubst cells/%.sch,build/netlist/%.spice,$(cells))
 layouts := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))
 magicrc := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout rtl sim clock detector step pump_cell signoff unit rtl-test test pending clean
+.PHONY: all netlist layout layout-png rtl sim clock detector step pump_cell signoff unit rtl-test test pending clean
 
 all: netlist layout rtl
 
@@ -26,6 +26,10 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p build/gds
 	cd build/gds && GDS_OUT=. magic -dnull -noconsole -rcfile $(magicrc) ../../$< > $*.log 2>&1
 	test -s $@ || { echo "layout: $< wrote no $@ (see build/gds/$*.log)" >&2; exit 1; }
+
+layout-png: build/gds/pump_cell.gds tools/layout_png.py
+	mkdir -p doc
+	$${PYTHON_EXE:-python3} tools/layout_png.py build/gds/pump_cell.gds doc/pump_cell_layout.png
 
 rtl:
 	bash tools/build_rtl.sh

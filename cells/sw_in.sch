@@ -27,7 +27,3 @@ C {lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 30 0 1 {name=l7 sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 0 0 1 {name=l8 sig_type=std_logic lab=a}
 T {gate on vg, p-well on vin} 40 40 0 0 0.2 0.2 {}
-C {capa.sym} 250 0 0 0 {name=CB m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 250 -30 0 0 {name=l9 sig_type=std_logic lab=b}
-C {lab_pin.sym} 250 30 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {wire load} 270 40 0 0 0.2 0.2 {}

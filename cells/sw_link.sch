@@ -8,7 +8,6 @@ C {iopin.sym} -200 -300 0 0 {name=p1 lab=a}
 C {iopin.sym} -200 -330 0 0 {name=p2 lab=b}
 C {ipin.sym} -200 -360 0 0 {name=p3 lab=en}
 C {ipin.sym} -200 -390 0 0 {name=p4 lab=enb}
-C {iopin.sym} -200 -420 0 0 {name=p5 lab=vout}
 C {iopin.sym} -200 -450 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN
 W=4
@@ -48,11 +47,3 @@ C {lab_pin.sym} 230 0 0 0 {name=l12 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 270 -30 0 1 {name=l13 sig_type=std_logic lab=b}
 C {lab_pin.sym} 270 0 0 1 {name=l14 sig_type=std_logic lab=a}
 T {n-well on a: 10 kOhm at 0.72 V, ss; leak at ff sets the width} 290 40 0 0 0.2 0.2 {}
-C {capa.sym} 500 0 0 0 {name=CA m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 500 -30 0 0 {name=l15 sig_type=std_logic lab=a}
-C {lab_pin.sym} 500 30 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {wire load} 520 40 0 0 0.2 0.2 {}
-C {capa.sym} 750 0 0 0 {name=CB m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 750 -30 0 0 {name=l17 sig_type=std_logic lab=b}
-C {lab_pin.sym} 750 30 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {wire load} 770 40 0 0 0.2 0.2 {}

@@ -48,7 +48,3 @@ C {lab_pin.sym} 230 0 0 0 {name=l12 sig_type=std_logic lab=en}
 C {lab_pin.sym} 270 30 0 1 {name=l13 sig_type=std_logic lab=b}
 C {lab_pin.sym} 270 0 0 1 {name=l14 sig_type=std_logic lab=vss}
 T {no overdrive near VOUT: small, body on vss} 290 40 0 0 0.2 0.2 {}
-C {capa.sym} 500 0 0 0 {name=CA m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 500 -30 0 0 {name=l15 sig_type=std_logic lab=a}
-C {lab_pin.sym} 500 30 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {wire load} 520 40 0 0 0.2 0.2 {}

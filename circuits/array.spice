@@ -15,25 +15,25 @@ xcell11 i11 n11 phi1 phi2 bst1 bst2 pub1 pub2 run vin vout vss pump_cell
 xcell12 n11 vout phi1 phi2 bst1 bst2 pub1 pub2 run vin vout vss pump_cell
 
 * split boundaries: link off, output gate and input switch on
-xlink2 o2 i3 splitb0 splitd0 vout vss sw_link
+xlink2 o2 i3 splitb0 splitd0 vss sw_link
 xout2 o2 vout splitd0 splitb0 vout vss sw_out
 xin2 vin i3 splitg0 vss sw_in
-xlink3 o3 i4 splitb1 splitd1 vout vss sw_link
+xlink3 o3 i4 splitb1 splitd1 vss sw_link
 xout3 o3 vout splitd1 splitb1 vout vss sw_out
 xin3 vin i4 splitg1 vss sw_in
-xlink4 o4 i5 splitb2 splitd2 vout vss sw_link
+xlink4 o4 i5 splitb2 splitd2 vss sw_link
 xout4 o4 vout splitd2 splitb2 vout vss sw_out
 xin4 vin i5 splitg2 vss sw_in
-xlink6 o6 i7 splitb3 splitd3 vout vss sw_link
+xlink6 o6 i7 splitb3 splitd3 vss sw_link
 xout6 o6 vout splitd3 splitb3 vout vss sw_out
 xin6 vin i7 splitg3 vss sw_in
-xlink8 o8 i9 splitb2 splitd2 vout vss sw_link
+xlink8 o8 i9 splitb2 splitd2 vss sw_link
 xout8 o8 vout splitd2 splitb2 vout vss sw_out
 xin8 vin i9 splitg2 vss sw_in
-xlink9 o9 i10 splitb1 splitd1 vout vss sw_link
+xlink9 o9 i10 splitb1 splitd1 vss sw_link
 xout9 o9 vout splitd1 splitb1 vout vss sw_out
 xin9 vin i10 splitg1 vss sw_in
-xlink10 o10 i11 splitb0 splitd0 vout vss sw_link
+xlink10 o10 i11 splitb0 splitd0 vss sw_link
 xout10 o10 vout splitd0 splitb0 vout vss sw_out
 xin10 vin i11 splitg0 vss sw_in
 

@@ -13,6 +13,15 @@ Each entry gives what failed, its cause and the fix, with the run that showed it
 
 ## Pump array
 
+- **Plain and forward-body-bias cells rejected.** The pump_cell bench put the plain cell at 5711 kOhm at ss, 0 C, 0.36 V (budget 37 kOhm) and the forward-body-bias cell at 2151 kOhm; at ff, 0.5 V the plain cell leaked 620 nA back with the clock stopped and the body-biased one 2369 nA; at tt they took 0.63 and 1.20 pJ a period (pump_cell bench, first circuit). Both leave the project. The boosted cell replaces them: 28.8 kOhm at ss, no reverse current while pumping at ff at 1 and 3 MHz, 0.330 pJ a period at tt (0.168 pJ from VIN, 0.163 pJ from VOUT).
+- **VOUT-domain logic leaked at ff.** Gating logic with lvt pfets at L = 0.35 um drew 1.1 uA a cell at ff, 1.95 V (about 270 nA/um off). Those pfets are now L = 1 um, at 3 nA/um (pump_cell bench, ff).
+- **VG emptied into its own doubler.** A vgrail whose plates followed phi1 and phi2 separately left both plates low in the gaps, and VG discharged into the top plates, reaching only 1.17 V at ff. The plates now run in antiphase from phi1 alone (development deck, ff).
+- **VG limiter bias.** A long nfet biased from VOUT drew about 8 uA at ff, and a leakage-biased pull-down then latched off at tt with the limit node at 0.1 V. A switched-capacitor pull-down clocked by the phases replaced both (development deck, tt and ff).
+- **VG too high.** Three 1 um diodes limited the pull-up rail at 1.4 V, giving VG 1.91 V at tt, close to the oxide limit. 4 um diodes with a 1:4 mirror keep the pull-up lines at or below 1.73 V (development deck, tt and ff).
+- **Pull-up driver too large.** A 4 um/1 um output pfet in pudrv loaded the shifter and drew crowbar current; 1.5 um took VG's input current from 1.06 to 0.79 uA at tt (array bench, tt).
+- **Smaller switch pfet rejected.** A 2 um switch pfet saved 0.03 pJ a period but gave 35.5 kOhm at ss, so 3 um stays (pump_cell bench, ss).
+- **Open: the array's own lines and VG at ff and at no load.** With bench line drivers on VOUT standing in for noc, the array alone takes 8.15 uW at tt, 0.5 V, 1 MHz with no load, and PCE at ff, 0.65 V falls from 33.4% at 1.5 MHz to 23.7% at 3 MHz (array bench). 2S at ss, 0.36 V delivers at most 9.45 uA, so 10 uA is not held at 0.8 V or above in the reset state (array bench, VOUT stepped).
+
 - **The plain cell does not pump at ss.** Its bottom-plate drivers never switch at 0.36 V, 0 C, because the 2 um nfet stack of the gating NAND sinks only nanoamperes (pump_cell bench, ss). Open; the cell is chosen with the corners.
 - **Reverse current at ff.** The plain cell leaks 620 nA from out to in with the clock stopped at ff, 70 C, 0.5 V, against 100 nA budgeted, through its lvt pfets at Vgs = 0 (pump_cell bench, ff). Open.
 - **The plain cell is weak below 0.47 V at tt.** Its output resistance rises from 35 kOhm at 0.5 V to 157 kOhm at 0.42 V, so 3S at 0.42 V and 4S at 0.37 V collapse at 10 uA (array bench, tt; sign-off run at 0.36 and 0.375 V). Open.
@@ -22,7 +31,29 @@ Each entry gives what failed, its cause and the fix, with the run that showed it
 - **The varactor came out squared.** The kit's cap_var_lvt symbol applies VM both inside the model and as m, so VM = 6660 gave 2.8 uF. cin now uses 144 large units (VM = 12).
 - **No-load power over budget.** The plain cell takes 0.63 pJ a period against 0.36 pJ budgeted, and the whole circuit draws 9.24 uW at no load against 8 uW (sign-off run, tt). Open.
 
+## Clock chain, second design
+
+- **Short-channel ring nfets did not help.** At ss, 0 C with the p-well at 0.30 V, nfets at L = 0.15 um give 1.4 nA/um at 0.35 V against 7.3 nA/um at L = 0.35 um (reverse short-channel effect). The ring keeps L = 0.35 um (development deck, ss).
+- **Ring stalled at ff with lvt pfet n-wells on vosc or VIN.** The pfets' leakage at Vgs = 0 (30 to 160 nA/um) beat the nfets below about 0.27 V of vosc, and at 0.27 V the ring ran at 16 MHz. Standard-threshold pfets fixed ff but left ss below 0.6 MHz. The n-well is now biased by leakage, near 0 V at ss and near VOUT at ff (clock bench, ss and ff).
+- **One-stage shunt not stiff enough.** A sense nfet into 20 MOhm with a pfet shunt left 48 mV of vosc spread at ss, and at ff vosc fell to 0.09 to 0.18 V; a 4 um nfet shunt saturated the gain stage at ff. Two stages with a 40 um shunt hold the spread at 26 to 43 mV (clock bench).
+- **Level shifter without a reset.** The mirror shifter's diode node swung only 0.7 to 1.0 V at ss; a reset pfet gated by outb fixed it. A first stage of two stacked L = 2 um devices put 28 fF on the output node and divided the clock by 2 to 3 at ss; it is now single L = 1 um devices (clock bench, ss).
+- **noc sensing.** Sense inverters skewed with a weak nfet started the next edge near half rail, and a standard pfet at L = 1 um never switched at 0.8 V, so the phases froze. The sense now uses a weak lvt pfet at L = 0.5 um and a slow stage (phases bench, ss).
+- **3S stopped at VOUT = 0.8 V.** The 1 um 3S feed switch dropped 40 mV at ss; it is now 10 um (clock bench at 0.8 V).
+- **f_ratio 4.15 at ff.** With a 3 MOhm 2S feed vosc fell to 0.204 V and the shifter missed cycles. A 1.5 MOhm feed fixed the ratio at the cost of the tt 2S ceiling, 1.32 MHz against 1.2 MHz (clock bench, ff and tt).
+
+## Starter
+
+Two designs were built; neither releases at every corner. The step bench from rest (150 kOhm, 100 pF, 0.45 V source behind 1 kOhm) and the starter's own bench are the runs.
+
+- **First design, five variants.** A ring on VIN with a taper and two cross-coupled stages (25 MHz at tt outran the drivers, 5 mV at tt); a loaded ring with non-overlap NOR gates (runt pulses, overlapping plates, natives conducting backwards, 0.24 V at tt); a release line that floated to VOUT at low VOUT and then oscillated at ff; inverter-driven pfet gates that could not turn off below VIN plus a threshold (backward conduction); an exponential second stage that deadlocked. The best stalled at 0.61 V at tt, 0.73 V at ff and 0.10 V at ss (starter bench). Cause: at 0.45 V of gate drive an lvt nfet gives about 13 nA/um at ss, so every falling edge on a plate or a large gate is slow, and a native nfet cannot be turned off as a pull-down.
+- **Second design: a gate rail first.** A self-starting auxiliary doubler (6 pF a side, native input switches) makes a gate rail vh, level shifters on vh drive the plate pull-downs and the switches, and the ring and phase chains stay on VIN with forward-biased nfets (0.26 uA/um at ss against 18 nA/um without). Twelve variants were tried (rail precharge, max selectors, ring on the rail, split-input and series-pfet shifters, release isolation, header, ring capacitors, larger pull-ups). Best: release at 24.3 us and 0.98 V at tt; 0.632 V at ss and 0.754 V at ff after 100 us, without release (starter bench). At ss the plate pull-ups have only VIN of drive and the rail reaches 0.65 V rather than 2 VIN; at ff the ring runs at 5 to 6 MHz, the cell draws about 100 uA and the pin sags to 0.35 V. Released, it draws 150 nA from VOUT at ff against 100 nA budgeted.
+
 ## Detector and controller
+
+- **Shared bias put the hysteresis out of range.** With one PTAT bias for both comparators, 30 samples gave 4.7 mV at ss and 11.1 mV at ff, because the comparators' current-imbalance hysteresis roughly doubles from ss to ff. Half of the hysteresis now comes from divider segments (46.9 and 15.2 um) shorted by lo1 and lo2, with the comparators' hysteresis sink halved: 6.0 to 9.4 mV over 30 samples at tt, ss and ff (detector bench).
+- **False operating point in the detector bench.** At ff, sample 4, the new divider switches settled with vin at 1.5 V. The bench now starts from uic (detector bench, ff).
+- **ovskip raised skip at start-up.** skip followed VOUT up to 0.9 V while its comparator was unbiased. The inputs are swapped and skip goes through two inverters, so the unbiased state is low (ovskip bench).
+- **ovskip slow and leaky.** 7.5 nA later stages gave 7 us of delay; they run at 15 nA now (1.0 to 1.6 us). Its output pfet at L = 0.35 um leaked about 0.3 uA at ff and is now W = 0.42 um, L = 1 um (ovskip bench).
 
 - **Comparator trip lagged on slow ramps.** A cross-coupled load put 0.8 pF of gates on decision nodes biased at 7 nA, so the trip lagged by about 9 mV. A five-transistor front end keeps the large devices on the mirror's diode node (detector bench, tt).
 - **Systematic offset at ff.** A single common-source second stage switched away from the mirror's balance point, giving -4.5 mV at ff. A pfet pair now compares the first-stage output with the mirror's balance node (detector bench, ff).
