@@ -92,11 +92,11 @@ C {lab_pin.sym} 730 0 0 0 {name=l26 sig_type=std_logic lab=gp2}
 C {lab_pin.sym} 770 30 0 1 {name=l27 sig_type=std_logic lab=top2}
 C {lab_pin.sym} 770 0 0 1 {name=l28 sig_type=std_logic lab=out}
 T {n-well on out} 790 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=C1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=12 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=C1 model=cap_mim_m3_1 W=29.3 L=29.3 MF=14 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l29 sig_type=std_logic lab=top1}
 C {lab_pin.sym} 1000 30 0 0 {name=l30 sig_type=std_logic lab=bot1}
 T {24 pF drawn, 21.4 pF at ss} 1040 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 0 0 0 {name=C2 model=cap_mim_m3_1 W=31.5 L=31.5 MF=12 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 0 0 0 {name=C2 model=cap_mim_m3_1 W=29.3 L=29.3 MF=14 spiceprefix=X}
 C {lab_pin.sym} 1250 -30 0 0 {name=l31 sig_type=std_logic lab=top2}
 C {lab_pin.sym} 1250 30 0 0 {name=l32 sig_type=std_logic lab=bot2}
 T {24 pF drawn, 21.4 pF at ss} 1290 40 0 0 0.2 0.2 {}
@@ -606,27 +606,3 @@ C {lab_pin.sym} 1230 2100 0 0 {name=l148 sig_type=std_logic lab=runb}
 C {lab_pin.sym} 1270 2130 0 1 {name=l149 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1270 2100 0 1 {name=l150 sig_type=std_logic lab=vss}
 T {holds the idle plate low} 1290 2140 0 0 0.2 0.2 {}
-C {capa.sym} 0 2400 0 0 {name=CB1 m=1 value=300f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2370 0 0 {name=l151 sig_type=std_logic lab=bot1}
-C {lab_pin.sym} 0 2430 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {wire load} 40 2440 0 0 0.2 0.2 {}
-C {capa.sym} 250 2400 0 0 {name=CB2 m=1 value=300f footprint=1206 device="wire load"}
-C {lab_pin.sym} 250 2370 0 0 {name=l153 sig_type=std_logic lab=bot2}
-C {lab_pin.sym} 250 2430 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {wire load} 290 2440 0 0 0.2 0.2 {}
-C {capa.sym} 500 2400 0 0 {name=CT1 m=1 value=30f footprint=1206 device="wire load"}
-C {lab_pin.sym} 500 2370 0 0 {name=l155 sig_type=std_logic lab=top1}
-C {lab_pin.sym} 500 2430 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {wire load} 540 2440 0 0 0.2 0.2 {}
-C {capa.sym} 750 2400 0 0 {name=CT2 m=1 value=30f footprint=1206 device="wire load"}
-C {lab_pin.sym} 750 2370 0 0 {name=l157 sig_type=std_logic lab=top2}
-C {lab_pin.sym} 750 2430 0 0 {name=l158 sig_type=std_logic lab=vss}
-T {wire load} 790 2440 0 0 0.2 0.2 {}
-C {capa.sym} 1000 2400 0 0 {name=CI m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1000 2370 0 0 {name=l159 sig_type=std_logic lab=in}
-C {lab_pin.sym} 1000 2430 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {wire load} 1040 2440 0 0 0.2 0.2 {}
-C {capa.sym} 1250 2400 0 0 {name=CO m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1250 2370 0 0 {name=l161 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1250 2430 0 0 {name=l162 sig_type=std_logic lab=vss}
-T {wire load} 1290 2440 0 0 0.2 0.2 {}
