@@ -2,7 +2,7 @@ Yerlo start from rest and reset after a 0.45 V source step
 .param vin = vdd
 .param trst = 0
 .param tstep = 1u
-.param tstop = 60u
+.param tstop = 70u
 
 .include $ROOT/circuits/yerlo.spice
 .include $ROOT/circuits/array.spice
@@ -32,7 +32,7 @@ cload load 0 100p
 
 .control
 set num_threads=1
-save v(pin) i(vsense) v(vout) v(xdut.ck) v(xdut.xclock.vosc) v(xdut.run)
+save v(pin) i(vsense) v(vout) v(xdut.ck) v(xdut.xclock.vosc) v(xdut.run) v(xdut.xstarter.rel)
 save v(xdut.xarray.n1) v(xdut.xarray.o2) v(xdut.xarray.i3) v(xdut.phi1) v(xdut.xarray.xcell1.bot1) v(xdut.xarray.xcell1.top1) v(xdut.xarray.xcell2.top1) v(xdut.split0)
 run
 let vpin = v(pin)
@@ -40,9 +40,10 @@ let iin = i(vsense)
 let ck = v(xdut.ck)
 let vosc = v(xdut.xclock.vosc)
 let run = v(xdut.run)
+let rel = v(xdut.xstarter.rel)
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt vpin iin v(vout) ck vosc run
+wrdata step.txt vpin iin v(vout) ck vosc run rel
 wrdata nodes.txt v(xdut.xarray.n1) v(xdut.xarray.o2) v(xdut.xarray.i3) v(xdut.phi1) v(xdut.xarray.xcell1.bot1) v(xdut.xarray.xcell1.top1) v(xdut.xarray.xcell2.top1) v(xdut.split0)
 .endc
 .end

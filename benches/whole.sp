@@ -59,9 +59,11 @@ rload load 0 {rload}
 .param position10 = '9 - nstage * floor(9 / nstage) + 1'
 .param position11 = '10 - nstage * floor(10 / nstage) + 1'
 .param position12 = '11 - nstage * floor(11 / nstage) + 1'
-.ic v(vout) = 'vin * (nstage + 1) - nstage * drop'
+.param vstart = 'vin * (nstage + 1) - nstage * drop'
+.ic v(vout) = vstart
++ v(xdut.vbp) = 'vstart - 0.55' v(xdut.vbn) = 0.45 v(xdut.xarray.vg) = 'vin + min(vstart, 1.1)'
 + v(compensation) = '1k * ((nstage + 1) * iload + 10u)'
-+ v(xdut.xstarter.rel) = 'vin * (nstage + 1) - nstage * drop' v(xdut.xstarter.relb) = 0
++ v(xdut.xstarter.rel) = vstart v(xdut.xstarter.relb) = 0
 + v(xdut.xdetector.tap_low) = '0.789 * vin' v(xdut.xdetector.tap_high) = '0.638 * vin'
 + v(xdut.xarray.n1) = 'vin * (position1 + 1) - position1 * drop'
 + v(xdut.xarray.o2) = 'vin * (position2 + 1) - position2 * drop'

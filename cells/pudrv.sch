@@ -4,15 +4,23 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -200 -300 0 0 {name=p1 lab=phi1}
-C {ipin.sym} -200 -330 0 0 {name=p2 lab=phi2}
-C {ipin.sym} -200 -360 0 0 {name=p3 lab=en}
-C {opin.sym} -200 -390 0 0 {name=p4 lab=pu1}
-C {opin.sym} -200 -420 0 0 {name=p5 lab=pu2}
-C {iopin.sym} -200 -450 0 0 {name=p6 lab=vg}
-C {iopin.sym} -200 -480 0 0 {name=p7 lab=vout}
-C {iopin.sym} -200 -510 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MA1
+C {ipin.sym} -300 -500 0 0 {name=p1 lab=phi1}
+C {ipin.sym} -300 -470 0 0 {name=p2 lab=phi2}
+C {ipin.sym} -300 -440 0 0 {name=p3 lab=en}
+C {opin.sym} -300 -410 0 0 {name=p4 lab=pu1}
+C {opin.sym} -300 -380 0 0 {name=p5 lab=pu2}
+C {iopin.sym} -300 -350 0 0 {name=p6 lab=vg}
+C {iopin.sym} -300 -320 0 0 {name=p7 lab=vout}
+C {iopin.sym} -300 -290 0 0 {name=p8 lab=vss}
+T {long pfets: off leakage at ff} 60 -170 0 0 0.2 0.2 {}
+T {level up to vg} 680 -230 0 0 0.2 0.2 {}
+T {ten pull-up gates in 10 ns} 1110 -150 0 0 0.2 0.2 {}
+T {long pfets: off leakage at ff} 60 330 0 0 0.2 0.2 {}
+T {level up to vg} 680 270 0 0 0.2 0.2 {}
+T {ten pull-up gates in 10 ns} 1110 350 0 0 0.2 0.2 {}
+T {wire load} 1200 60 0 0 0.2 0.2 {}
+T {wire load} 1200 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MA1
 W=0.42
 L=1
 nf=1
@@ -26,12 +34,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 1 {name=l9 sig_type=std_logic lab=vout}
-C {lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=phi1}
-C {lab_pin.sym} 20 30 0 1 {name=l11 sig_type=std_logic lab=na1}
-C {lab_pin.sym} 20 0 0 1 {name=l12 sig_type=std_logic lab=vout}
-T {long pfets: off leakage at ff} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 0 0 0 {name=MB1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -100 0 0 {name=MB1
 W=0.42
 L=1
 nf=1
@@ -45,11 +48,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 270 -30 0 1 {name=l13 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 230 0 0 0 {name=l14 sig_type=std_logic lab=en}
-C {lab_pin.sym} 270 30 0 1 {name=l15 sig_type=std_logic lab=na1}
-C {lab_pin.sym} 270 0 0 1 {name=l16 sig_type=std_logic lab=vout}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 0 0 0 {name=MC1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 20 0 0 {name=MC1
 W=0.84
 L=0.35
 nf=1
@@ -63,11 +62,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 520 -30 0 1 {name=l17 sig_type=std_logic lab=na1}
-C {lab_pin.sym} 480 0 0 0 {name=l18 sig_type=std_logic lab=phi1}
-C {lab_pin.sym} 520 30 0 1 {name=l19 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 520 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 0 0 0 {name=MD1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 120 0 0 {name=MD1
 W=0.84
 L=0.35
 nf=1
@@ -81,11 +76,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 770 -30 0 1 {name=l21 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 730 0 0 0 {name=l22 sig_type=std_logic lab=en}
-C {lab_pin.sym} 770 30 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 770 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=ME1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -100 0 0 {name=ME1
 W=0.84
 L=1
 nf=1
@@ -99,11 +90,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -30 0 1 {name=l25 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 980 0 0 0 {name=l26 sig_type=std_logic lab=na1}
-C {lab_pin.sym} 1020 30 0 1 {name=l27 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 1020 0 0 1 {name=l28 sig_type=std_logic lab=vout}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1250 0 0 0 {name=MF1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 60 0 0 {name=MF1
 W=0.42
 L=0.35
 nf=1
@@ -117,11 +104,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1270 -30 0 1 {name=l29 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 1230 0 0 0 {name=l30 sig_type=std_logic lab=na1}
-C {lab_pin.sym} 1270 30 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1270 0 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MS1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 60 0 0 {name=MS1
 W=1
 L=0.35
 nf=1
@@ -135,12 +118,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 270 0 1 {name=l33 sig_type=std_logic lab=qb1}
-C {lab_pin.sym} -20 300 0 0 {name=l34 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 20 330 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 300 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {level up to vg} 40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 300 0 0 {name=MT1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 60 0 1 {name=MT1
 W=1
 L=0.35
 nf=1
@@ -154,11 +132,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 270 270 0 1 {name=l37 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 230 300 0 0 {name=l38 sig_type=std_logic lab=na1}
-C {lab_pin.sym} 270 330 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 270 300 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 300 0 0 {name=MU1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 -100 0 1 {name=MU1
 W=0.42
 L=1
 nf=1
@@ -172,11 +146,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 520 270 0 1 {name=l41 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 480 300 0 0 {name=l42 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 520 330 0 1 {name=l43 sig_type=std_logic lab=qb1}
-C {lab_pin.sym} 520 300 0 1 {name=l44 sig_type=std_logic lab=vg}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 300 0 0 {name=MV1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -100 0 0 {name=MV1
 W=0.42
 L=1
 nf=1
@@ -190,11 +160,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 770 270 0 1 {name=l45 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 730 300 0 0 {name=l46 sig_type=std_logic lab=qb1}
-C {lab_pin.sym} 770 330 0 1 {name=l47 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 770 300 0 1 {name=l48 sig_type=std_logic lab=vg}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MO1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -100 0 0 {name=MO1
 W=1.5
 L=1
 nf=1
@@ -208,12 +174,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 270 0 1 {name=l49 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 980 300 0 0 {name=l50 sig_type=std_logic lab=qb1}
-C {lab_pin.sym} 1020 330 0 1 {name=l51 sig_type=std_logic lab=pu1}
-C {lab_pin.sym} 1020 300 0 1 {name=l52 sig_type=std_logic lab=vg}
-T {ten pull-up gates in 10 ns} 1040 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1250 300 0 0 {name=MN1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 60 0 0 {name=MN1
 W=0.42
 L=0.35
 nf=1
@@ -227,11 +188,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1270 270 0 1 {name=l53 sig_type=std_logic lab=pu1}
-C {lab_pin.sym} 1230 300 0 0 {name=l54 sig_type=std_logic lab=qb1}
-C {lab_pin.sym} 1270 330 0 1 {name=l55 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1270 300 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MA2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MA2
 W=0.42
 L=1
 nf=1
@@ -245,12 +202,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 570 0 1 {name=l57 sig_type=std_logic lab=vout}
-C {lab_pin.sym} -20 600 0 0 {name=l58 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 20 630 0 1 {name=l59 sig_type=std_logic lab=na2}
-C {lab_pin.sym} 20 600 0 1 {name=l60 sig_type=std_logic lab=vout}
-T {long pfets: off leakage at ff} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 600 0 0 {name=MB2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 400 0 0 {name=MB2
 W=0.42
 L=1
 nf=1
@@ -264,11 +216,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 270 570 0 1 {name=l61 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 230 600 0 0 {name=l62 sig_type=std_logic lab=en}
-C {lab_pin.sym} 270 630 0 1 {name=l63 sig_type=std_logic lab=na2}
-C {lab_pin.sym} 270 600 0 1 {name=l64 sig_type=std_logic lab=vout}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 600 0 0 {name=MC2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 520 0 0 {name=MC2
 W=0.84
 L=0.35
 nf=1
@@ -282,11 +230,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 520 570 0 1 {name=l65 sig_type=std_logic lab=na2}
-C {lab_pin.sym} 480 600 0 0 {name=l66 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 520 630 0 1 {name=l67 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 520 600 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 600 0 0 {name=MD2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 620 0 0 {name=MD2
 W=0.84
 L=0.35
 nf=1
@@ -300,11 +244,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 770 570 0 1 {name=l69 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 730 600 0 0 {name=l70 sig_type=std_logic lab=en}
-C {lab_pin.sym} 770 630 0 1 {name=l71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 770 600 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 600 0 0 {name=ME2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 400 0 0 {name=ME2
 W=0.84
 L=1
 nf=1
@@ -318,11 +258,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 570 0 1 {name=l73 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 980 600 0 0 {name=l74 sig_type=std_logic lab=na2}
-C {lab_pin.sym} 1020 630 0 1 {name=l75 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 1020 600 0 1 {name=l76 sig_type=std_logic lab=vout}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1250 600 0 0 {name=MF2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 560 0 0 {name=MF2
 W=0.42
 L=0.35
 nf=1
@@ -336,11 +272,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1270 570 0 1 {name=l77 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 1230 600 0 0 {name=l78 sig_type=std_logic lab=na2}
-C {lab_pin.sym} 1270 630 0 1 {name=l79 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1270 600 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MS2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 560 0 0 {name=MS2
 W=1
 L=0.35
 nf=1
@@ -354,12 +286,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 870 0 1 {name=l81 sig_type=std_logic lab=qb2}
-C {lab_pin.sym} -20 900 0 0 {name=l82 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 20 930 0 1 {name=l83 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 900 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {level up to vg} 40 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 900 0 0 {name=MT2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 560 0 1 {name=MT2
 W=1
 L=0.35
 nf=1
@@ -373,11 +300,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 270 870 0 1 {name=l85 sig_type=std_logic lab=q2}
-C {lab_pin.sym} 230 900 0 0 {name=l86 sig_type=std_logic lab=na2}
-C {lab_pin.sym} 270 930 0 1 {name=l87 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 270 900 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 900 0 0 {name=MU2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 400 0 1 {name=MU2
 W=0.42
 L=1
 nf=1
@@ -391,11 +314,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 520 870 0 1 {name=l89 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 480 900 0 0 {name=l90 sig_type=std_logic lab=q2}
-C {lab_pin.sym} 520 930 0 1 {name=l91 sig_type=std_logic lab=qb2}
-C {lab_pin.sym} 520 900 0 1 {name=l92 sig_type=std_logic lab=vg}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 900 0 0 {name=MV2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 400 0 0 {name=MV2
 W=0.42
 L=1
 nf=1
@@ -409,11 +328,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 770 870 0 1 {name=l93 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 730 900 0 0 {name=l94 sig_type=std_logic lab=qb2}
-C {lab_pin.sym} 770 930 0 1 {name=l95 sig_type=std_logic lab=q2}
-C {lab_pin.sym} 770 900 0 1 {name=l96 sig_type=std_logic lab=vg}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 900 0 0 {name=MO2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 400 0 0 {name=MO2
 W=1.5
 L=1
 nf=1
@@ -427,12 +342,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 870 0 1 {name=l97 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 980 900 0 0 {name=l98 sig_type=std_logic lab=qb2}
-C {lab_pin.sym} 1020 930 0 1 {name=l99 sig_type=std_logic lab=pu2}
-C {lab_pin.sym} 1020 900 0 1 {name=l100 sig_type=std_logic lab=vg}
-T {ten pull-up gates in 10 ns} 1040 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1250 900 0 0 {name=MN2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 560 0 0 {name=MN2
 W=0.42
 L=0.35
 nf=1
@@ -446,15 +356,183 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1270 870 0 1 {name=l101 sig_type=std_logic lab=pu2}
-C {lab_pin.sym} 1230 900 0 0 {name=l102 sig_type=std_logic lab=qb2}
-C {lab_pin.sym} 1270 930 0 1 {name=l103 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1270 900 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {capa.sym} 0 1200 0 0 {name=CW1 m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1170 0 0 {name=l105 sig_type=std_logic lab=pu1}
-C {lab_pin.sym} 0 1230 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {wire load} 40 1240 0 0 0.2 0.2 {}
-C {capa.sym} 250 1200 0 0 {name=CW2 m=1 value=50f footprint=1206 device="wire load"}
-C {lab_pin.sym} 250 1170 0 0 {name=l107 sig_type=std_logic lab=pu2}
-C {lab_pin.sym} 250 1230 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {wire load} 290 1240 0 0 0.2 0.2 {}
+C {capa.sym} 1180 10 0 0 {name=CW1 m=1 value=50f footprint=1206 device="wire load"}
+C {capa.sym} 1180 510 0 0 {name=CW2 m=1 value=50f footprint=1206 device="wire load"}
+N 20 -100 20 -130 {}
+N 240 -100 240 -130 {}
+N 20 120 20 150 {}
+N 20 -130 20 -180 {}
+N 240 -130 240 -180 {}
+N 20 -70 20 -40 {}
+N 240 -70 240 -40 {}
+N 20 -40 240 -40 {}
+N 240 -40 290 -40 {}
+N 290 -40 340 -40 {}
+N 20 -40 20 -10 {}
+N 20 50 20 70 {}
+N 20 70 20 90 {}
+N 20 70 60 70 {}
+N 20 150 20 200 {}
+N -20 -100 -20 -40 {}
+N -20 -40 -20 20 {}
+N -20 -40 -60 -40 {}
+N 290 -40 290 -10 {}
+N 380 -100 380 -130 {}
+N 380 60 380 90 {}
+N 380 -130 380 -180 {}
+N 380 90 380 200 {}
+N 340 -100 340 -40 {}
+N 340 -40 340 60 {}
+N 380 -70 380 -20 {}
+N 380 -20 380 30 {}
+N 0 -180 20 -180 {}
+N 20 -180 240 -180 {}
+N 240 -180 380 -180 {}
+N 660 -100 660 -130 {}
+N 860 -100 860 -130 {}
+N 660 60 660 90 {}
+N 860 60 860 90 {}
+N 380 -20 500 -20 {}
+N 500 -20 560 -20 {}
+N 560 -20 560 60 {}
+N 560 60 620 60 {}
+N 500 -20 500 10 {}
+N 660 -70 660 -30 {}
+N 660 -30 660 0 {}
+N 660 0 660 30 {}
+N 860 -70 860 -50 {}
+N 860 -50 860 0 {}
+N 860 0 860 30 {}
+N 700 -100 700 -50 {}
+N 700 -50 860 -50 {}
+N 820 -100 820 -30 {}
+N 820 -30 660 -30 {}
+N 660 0 700 0 {}
+N 860 0 900 0 {}
+N 660 -130 660 -180 {}
+N 860 -130 860 -180 {}
+N 660 90 660 200 {}
+N 860 90 860 200 {}
+N 1100 -100 1100 -130 {}
+N 1100 60 1100 90 {}
+N 1100 -130 1100 -180 {}
+N 1100 90 1100 200 {}
+N 1060 -100 1060 -20 {}
+N 1060 -20 1060 60 {}
+N 1060 -20 1020 -20 {}
+N 1100 -70 1100 -20 {}
+N 1100 -20 1100 30 {}
+N 1100 -20 1180 -20 {}
+N 1180 -20 1240 -20 {}
+N 1180 40 1180 200 {}
+N 660 -180 860 -180 {}
+N 860 -180 1100 -180 {}
+N 20 200 380 200 {}
+N 380 200 660 200 {}
+N 660 200 860 200 {}
+N 860 200 1100 200 {}
+N 1100 200 1180 200 {}
+N 20 400 20 370 {}
+N 240 400 240 370 {}
+N 20 620 20 650 {}
+N 20 370 20 320 {}
+N 240 370 240 320 {}
+N 20 430 20 460 {}
+N 240 430 240 460 {}
+N 20 460 240 460 {}
+N 240 460 290 460 {}
+N 290 460 340 460 {}
+N 20 460 20 490 {}
+N 20 550 20 570 {}
+N 20 570 20 590 {}
+N 20 570 60 570 {}
+N 20 650 20 700 {}
+N -20 400 -20 460 {}
+N -20 460 -20 520 {}
+N -20 460 -60 460 {}
+N 290 460 290 490 {}
+N 380 400 380 370 {}
+N 380 560 380 590 {}
+N 380 370 380 320 {}
+N 380 590 380 700 {}
+N 340 400 340 460 {}
+N 340 460 340 560 {}
+N 380 430 380 480 {}
+N 380 480 380 530 {}
+N 0 320 20 320 {}
+N 20 320 240 320 {}
+N 240 320 380 320 {}
+N 660 400 660 370 {}
+N 860 400 860 370 {}
+N 660 560 660 590 {}
+N 860 560 860 590 {}
+N 380 480 500 480 {}
+N 500 480 560 480 {}
+N 560 480 560 560 {}
+N 560 560 620 560 {}
+N 500 480 500 510 {}
+N 660 430 660 470 {}
+N 660 470 660 500 {}
+N 660 500 660 530 {}
+N 860 430 860 450 {}
+N 860 450 860 500 {}
+N 860 500 860 530 {}
+N 700 400 700 450 {}
+N 700 450 860 450 {}
+N 820 400 820 470 {}
+N 820 470 660 470 {}
+N 660 500 700 500 {}
+N 860 500 900 500 {}
+N 660 370 660 320 {}
+N 860 370 860 320 {}
+N 660 590 660 700 {}
+N 860 590 860 700 {}
+N 1100 400 1100 370 {}
+N 1100 560 1100 590 {}
+N 1100 370 1100 320 {}
+N 1100 590 1100 700 {}
+N 1060 400 1060 480 {}
+N 1060 480 1060 560 {}
+N 1060 480 1020 480 {}
+N 1100 430 1100 480 {}
+N 1100 480 1100 530 {}
+N 1100 480 1180 480 {}
+N 1180 480 1240 480 {}
+N 1180 540 1180 700 {}
+N 660 320 860 320 {}
+N 860 320 1100 320 {}
+N 20 700 380 700 {}
+N 380 700 660 700 {}
+N 660 700 860 700 {}
+N 860 700 1100 700 {}
+N 1100 700 1180 700 {}
+C {lab_pin.sym} 60 70 0 1 {name=l1 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 20 20 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -60 -40 0 0 {name=l3 sig_type=std_logic lab=phi1}
+C {lab_pin.sym} 200 -100 0 0 {name=l4 sig_type=std_logic lab=en}
+C {lab_pin.sym} -20 120 0 0 {name=l5 sig_type=std_logic lab=en}
+C {lab_pin.sym} 290 -10 1 1 {name=l6 sig_type=std_logic lab=na1}
+C {lab_pin.sym} 0 -180 0 0 {name=l7 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 500 10 1 1 {name=l8 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 700 0 0 1 {name=l9 sig_type=std_logic lab=qb1}
+C {lab_pin.sym} 900 0 0 1 {name=l10 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 900 60 0 1 {name=l11 sig_type=std_logic lab=na1}
+C {lab_pin.sym} 1020 -20 0 0 {name=l12 sig_type=std_logic lab=qb1}
+C {lab_pin.sym} 1240 -20 0 1 {name=l13 sig_type=std_logic lab=pu1}
+C {lab_pin.sym} 660 -180 0 0 {name=l14 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 20 200 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 60 570 0 1 {name=l16 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 20 520 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -60 460 0 0 {name=l18 sig_type=std_logic lab=phi2}
+C {lab_pin.sym} 200 400 0 0 {name=l19 sig_type=std_logic lab=en}
+C {lab_pin.sym} -20 620 0 0 {name=l20 sig_type=std_logic lab=en}
+C {lab_pin.sym} 290 490 1 1 {name=l21 sig_type=std_logic lab=na2}
+C {lab_pin.sym} 0 320 0 0 {name=l22 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 500 510 1 1 {name=l23 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 700 500 0 1 {name=l24 sig_type=std_logic lab=qb2}
+C {lab_pin.sym} 900 500 0 1 {name=l25 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 900 560 0 1 {name=l26 sig_type=std_logic lab=na2}
+C {lab_pin.sym} 1020 480 0 0 {name=l27 sig_type=std_logic lab=qb2}
+C {lab_pin.sym} 1240 480 0 1 {name=l28 sig_type=std_logic lab=pu2}
+C {lab_pin.sym} 660 320 0 0 {name=l29 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 20 700 0 0 {name=l30 sig_type=std_logic lab=vss}

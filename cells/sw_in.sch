@@ -4,10 +4,11 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 -300 0 0 {name=p1 lab=a}
-C {iopin.sym} -200 -330 0 0 {name=p2 lab=b}
-C {ipin.sym} -200 -360 0 0 {name=p3 lab=en}
-C {iopin.sym} -200 -390 0 0 {name=p4 lab=vss}
+C {iopin.sym} -300 -240 0 0 {name=p1 lab=a}
+C {iopin.sym} -300 -210 0 0 {name=p2 lab=b}
+C {ipin.sym} -300 -180 0 0 {name=p3 lab=en}
+C {iopin.sym} -300 -150 0 0 {name=p4 lab=vss}
+T {gate on vg, p-well on vin} -60 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN
 W=8
 L=0.35
@@ -22,8 +23,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 1 {name=l5 sig_type=std_logic lab=b}
-C {lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 30 0 1 {name=l7 sig_type=std_logic lab=a}
-C {lab_pin.sym} 20 0 0 1 {name=l8 sig_type=std_logic lab=a}
-T {gate on vg, p-well on vin} 40 40 0 0 0.2 0.2 {}
+N 20 0 20 30 {}
+N 20 30 20 60 {}
+N 20 60 -60 60 {}
+N 20 -30 20 -60 {}
+N 20 -60 100 -60 {}
+C {lab_pin.sym} -60 60 0 0 {name=l1 sig_type=std_logic lab=a}
+C {lab_pin.sym} 100 -60 0 1 {name=l2 sig_type=std_logic lab=b}
+C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=en}

@@ -4,13 +4,15 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 -300 0 0 {name=p1 lab=a}
-C {iopin.sym} -200 -330 0 0 {name=p2 lab=b}
-C {ipin.sym} -200 -360 0 0 {name=p3 lab=en}
-C {ipin.sym} -200 -390 0 0 {name=p4 lab=enb}
-C {iopin.sym} -200 -420 0 0 {name=p5 lab=vout}
-C {iopin.sym} -200 -450 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP
+C {iopin.sym} -300 -300 0 0 {name=p1 lab=a}
+C {iopin.sym} -300 -270 0 0 {name=p2 lab=b}
+C {ipin.sym} -300 -240 0 0 {name=p3 lab=en}
+C {ipin.sym} -300 -210 0 0 {name=p4 lab=enb}
+C {iopin.sym} -300 -180 0 0 {name=p5 lab=vout}
+C {iopin.sym} -300 -150 0 0 {name=p6 lab=vss}
+T {n-well on vout: 3 kOhm at VOUT 1.0 V; leak at ff sets the width} -60 140 0 0 0.2 0.2 {}
+T {no overdrive near VOUT: small, body on vss} -60 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 2 0 {name=MP
 W=4
 L=0.35
 nf=1
@@ -24,12 +26,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 30 0 1 {name=l7 sig_type=std_logic lab=a}
-C {lab_pin.sym} -20 0 0 0 {name=l8 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 20 -30 0 1 {name=l9 sig_type=std_logic lab=b}
-C {lab_pin.sym} 20 0 0 1 {name=l10 sig_type=std_logic lab=vout}
-T {n-well on vout: 3 kOhm at VOUT 1.0 V; leak at ff sets the width} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 0 0 0 {name=MN
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN
 W=1
 L=0.35
 nf=1
@@ -43,8 +40,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 270 -30 0 1 {name=l11 sig_type=std_logic lab=a}
-C {lab_pin.sym} 230 0 0 0 {name=l12 sig_type=std_logic lab=en}
-C {lab_pin.sym} 270 30 0 1 {name=l13 sig_type=std_logic lab=b}
-C {lab_pin.sym} 270 0 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {no overdrive near VOUT: small, body on vss} 290 40 0 0 0.2 0.2 {}
+N 20 -30 20 -70 {}
+N 20 -70 280 -70 {}
+N 280 -70 280 -30 {}
+N 20 30 20 70 {}
+N 20 70 280 70 {}
+N 280 70 280 30 {}
+N 20 -70 -60 -70 {}
+N 280 70 360 70 {}
+C {lab_pin.sym} -60 -70 0 0 {name=l1 sig_type=std_logic lab=a}
+C {lab_pin.sym} 360 70 0 1 {name=l2 sig_type=std_logic lab=b}
+C {lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 0 0 0 {name=l4 sig_type=std_logic lab=vout}
+C {lab_pin.sym} -20 0 0 0 {name=l5 sig_type=std_logic lab=en}
+C {lab_pin.sym} 320 0 0 1 {name=l6 sig_type=std_logic lab=enb}

@@ -4,12 +4,15 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -200 -300 0 0 {name=p1 lab=in}
-C {opin.sym} -200 -330 0 0 {name=p2 lab=out}
+C {ipin.sym} -200 -420 0 0 {name=p1 lab=in}
+C {opin.sym} -200 -390 0 0 {name=p2 lab=out}
 C {iopin.sym} -200 -360 0 0 {name=p3 lab=vg}
-C {iopin.sym} -200 -390 0 0 {name=p4 lab=vout}
-C {iopin.sym} -200 -420 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1
+C {iopin.sym} -200 -330 0 0 {name=p4 lab=vout}
+C {iopin.sym} -200 -300 0 0 {name=p5 lab=vss}
+T {long pfets: off leakage at ff} -200 -110 0 0 0.2 0.2 {}
+T {level up to vg} 340 -240 0 0 0.2 0.2 {}
+T {wire load} 640 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -100 0 0 {name=MP1
 W=0.42
 L=1
 nf=1
@@ -23,12 +26,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 1 {name=l6 sig_type=std_logic lab=vout}
-C {lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=in}
-C {lab_pin.sym} 20 30 0 1 {name=l8 sig_type=std_logic lab=inb}
-C {lab_pin.sym} 20 0 0 1 {name=l9 sig_type=std_logic lab=vout}
-T {long pfets: off leakage at ff} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 0 0 0 {name=MN1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 60 0 0 {name=MN1
 W=0.42
 L=0.35
 nf=1
@@ -42,11 +40,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 270 -30 0 1 {name=l10 sig_type=std_logic lab=inb}
-C {lab_pin.sym} 230 0 0 0 {name=l11 sig_type=std_logic lab=in}
-C {lab_pin.sym} 270 30 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 270 0 0 1 {name=l13 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 0 0 0 {name=MS
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 60 0 0 {name=MS
 W=1
 L=0.35
 nf=1
@@ -60,12 +54,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 520 -30 0 1 {name=l14 sig_type=std_logic lab=outb}
-C {lab_pin.sym} 480 0 0 0 {name=l15 sig_type=std_logic lab=in}
-C {lab_pin.sym} 520 30 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 0 0 1 {name=l17 sig_type=std_logic lab=vss}
-T {level up to vg} 540 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 0 0 0 {name=MT
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 60 0 1 {name=MT
 W=1
 L=0.35
 nf=1
@@ -79,11 +68,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 770 -30 0 1 {name=l18 sig_type=std_logic lab=out}
-C {lab_pin.sym} 730 0 0 0 {name=l19 sig_type=std_logic lab=inb}
-C {lab_pin.sym} 770 30 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 770 0 0 1 {name=l21 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MU
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -100 0 1 {name=MU
 W=0.42
 L=1
 nf=1
@@ -97,11 +82,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -30 0 1 {name=l22 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 980 0 0 0 {name=l23 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1020 30 0 1 {name=l24 sig_type=std_logic lab=outb}
-C {lab_pin.sym} 1020 0 0 1 {name=l25 sig_type=std_logic lab=vg}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 0 0 0 {name=MV
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -100 0 0 {name=MV
 W=0.42
 L=1
 nf=1
@@ -115,11 +96,50 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1270 -30 0 1 {name=l26 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1230 0 0 0 {name=l27 sig_type=std_logic lab=outb}
-C {lab_pin.sym} 1270 30 0 1 {name=l28 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1270 0 0 1 {name=l29 sig_type=std_logic lab=vg}
-C {capa.sym} 0 300 0 0 {name=CO m=1 value=30f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 270 0 0 {name=l30 sig_type=std_logic lab=out}
-C {lab_pin.sym} 0 330 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {wire load} 40 340 0 0 0.2 0.2 {}
+C {capa.sym} 620 30 0 0 {name=CO m=1 value=30f footprint=1206 device="wire load"}
+N 120 -100 120 -130 {}
+N 120 60 120 90 {}
+N 120 -130 120 -180 {}
+N 120 90 120 200 {}
+N 80 -100 80 -20 {}
+N 80 -20 80 60 {}
+N 80 -20 20 -20 {}
+N 120 -70 120 -20 {}
+N 120 -20 120 30 {}
+N 120 -20 180 -20 {}
+N 120 -180 20 -180 {}
+N 300 -100 300 -130 {}
+N 500 -100 500 -130 {}
+N 300 60 300 90 {}
+N 500 60 500 90 {}
+N 300 -70 300 -30 {}
+N 300 -30 300 0 {}
+N 300 0 300 30 {}
+N 500 -70 500 -50 {}
+N 500 -50 500 0 {}
+N 500 0 500 30 {}
+N 340 -100 340 -50 {}
+N 340 -50 500 -50 {}
+N 460 -100 460 -30 {}
+N 460 -30 300 -30 {}
+N 300 0 340 0 {}
+N 500 0 620 0 {}
+N 620 0 680 0 {}
+N 300 -130 300 -180 {}
+N 500 -130 500 -180 {}
+N 300 90 300 200 {}
+N 500 90 500 200 {}
+N 620 60 620 200 {}
+N 300 -180 500 -180 {}
+N 120 200 300 200 {}
+N 300 200 500 200 {}
+N 500 200 620 200 {}
+C {lab_pin.sym} 20 -20 0 0 {name=l1 sig_type=std_logic lab=in}
+C {lab_pin.sym} 180 -20 0 1 {name=l2 sig_type=std_logic lab=inb}
+C {lab_pin.sym} 20 -180 0 0 {name=l3 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 340 0 0 1 {name=l4 sig_type=std_logic lab=outb}
+C {lab_pin.sym} 260 60 0 0 {name=l5 sig_type=std_logic lab=in}
+C {lab_pin.sym} 540 60 0 1 {name=l6 sig_type=std_logic lab=inb}
+C {lab_pin.sym} 680 0 0 1 {name=l7 sig_type=std_logic lab=out}
+C {lab_pin.sym} 300 -180 0 0 {name=l8 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 120 200 0 0 {name=l9 sig_type=std_logic lab=vss}

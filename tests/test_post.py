@@ -85,6 +85,8 @@ def step_record(tau=8e-6, final=1.2, delay=2e-6, frequency=1.0e6):
         "ck": np.where(running, clock(t, frequency, 0.45), 0.0),
         "vosc": np.where(running, 0.25, 0.0),
         "run": vout,
+        # released once the output passes 0.9 V
+        "rel": np.where(vout > 0.9, vout, 0.0),
     }
 
 
@@ -93,6 +95,21 @@ def test_step_t90_of_known_exponential():
     assert found["t90_us"] == pytest.approx(2 + 8 * math.log(10), rel=0.01)
     assert found["vout_settled"] == pytest.approx(1.2, rel=1e-3)
     assert found["first_clock_us"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_step_release_at_known_level():
+    found = dict(post("step").figures(step_record(tau=8e-6, final=1.2, delay=2e-6)))
+    # 1.2 (1 - exp(-x / 8 us)) reaches 0.9 V at x = 8 us ln 4
+    assert found["release_us"] == pytest.approx(2 + 8 * math.log(4), abs=0.02)
+    assert found["vout_release"] == pytest.approx(0.9, abs=0.002)
+    assert found["vout_after_release"] == pytest.approx(1.2 * (1 - math.exp(-(8 * math.log(4) + 20) / 8)), rel=1e-3)
+
+
+def test_step_refuses_a_starter_that_never_releases():
+    record = step_record()
+    record["rel"] = np.zeros_like(record["time"])
+    with pytest.raises(measure.MeasureError, match="never releases"):
+        dict(post("step").figures(record))
 
 
 def test_step_t90_scales_with_time_constant():
@@ -110,8 +127,11 @@ def test_step_without_clock_fails():
 
 def test_step_refuses_settling_below_the_output_range():
     found = {}
+    record = step_record(final=0.15)
+    # released early, and then the output collapses
+    record["rel"] = np.where(record["time"] > 5e-6, 1.0, 0.0)
     with pytest.raises(measure.MeasureError, match="below 1.0 V"):
-        for name, value in post("step").figures(step_record(final=0.15)):
+        for name, value in post("step").figures(record):
             found[name] = value
     assert found["vout_settled"] == pytest.approx(0.15, rel=1e-3)
     assert "t90_us" not in found

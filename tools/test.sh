@@ -14,6 +14,7 @@ step build make all
 step unit python3 -m pytest -q tests
 step rtl bash tests/rtl/run.sh
 step cosim bash tests/rtl/cosim.sh
+step signoff-array signoff run signoff/array.toml
 step signoff signoff run signoff/yerlo.toml
 
 echo "== signoff/pending"

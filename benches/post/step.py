@@ -10,6 +10,14 @@ STEP_AT = 1e-6
 SETTLED_OVER = 10e-6
 SNAPSHOT_AT = 10e-6
 LOWEST_OUTPUT = 1.0
+AFTER_RELEASE = 20e-6
+
+
+def release(t, rel, vout, start):
+    """First time after start at which the starter's release line rises through half the output."""
+    above = rel > vout / 2
+    index = np.nonzero(~above[:-1] & above[1:] & (t[1:] > start))[0]
+    return None if len(index) == 0 else float(t[index[0] + 1])
 
 
 def lowest_clock(t, clock, level, start, stop):
@@ -31,6 +39,14 @@ def figures(data):
     yield "vpin_10us", vin
     yield "iin_10us_ua", measure.average(t, data["iin"], snapshot - 1e-6, snapshot + 1e-6) * 1e6
     yield "vout_10us", float(np.interp(snapshot, t, vout))
+    released = release(t, data["rel"], vout, STEP_AT)
+    if released is None:
+        raise measure.MeasureError("the starter never releases")
+    yield "release_us", (released - STEP_AT) * 1e6
+    yield "vout_release", float(np.interp(released, t, vout))
+    if released + AFTER_RELEASE > t[-1]:
+        raise measure.MeasureError("the record ends less than 20 us after the release")
+    yield "vout_after_release", float(np.interp(released + AFTER_RELEASE, t, vout))
     first_edge = measure.crossings(t, data["ck"], vin / 2, "rise")
     first_edge = first_edge[first_edge > STEP_AT]
     if len(first_edge) == 0:
