@@ -3,14 +3,14 @@ load pump_cell -silent
 
 # cell outline and net tracks on m3: the band above the devices takes every net that reaches a
 # capacitor or a gate, the band below only the rails and the drivers' inner node
-set edge 71.0
+set edge 51.0
 set rails {vout run bst1 bst2 pu1 pu2 phi1 phi2 vin vss}
 set above {gn1 gn2 gp1 gp2 x h nb1 nb2 b1 b2 in out runb top1 top2 bot1 bot2 phi1 bst1 pu1 vout run pu2 bst2 phi2}
 set below {vin vss s1 s2}
 set y 4.5
 foreach net $above {
     set track(A,$net) $y
-    set y [expr {$y + ($net in $rails ? 2.0 : 0.8)}]
+    set y [expr {$y + ($net in $rails ? 3.5 : 0.8)}]
 }
 set y -4.5
 foreach net $below {
@@ -18,9 +18,9 @@ foreach net $below {
     set y [expr {$y - ($net in $rails ? 2.0 : 0.8)}]
 }
 
-# small capacitors' contacts above the band, flying capacitors above them
+# small capacitors' contacts above the band, flying capacitors above the ten-unit CP columns
 set reach [expr {$track(A,[lindex $above end]) + 1.5}]
-set lift [expr {$reach + 27.0 + 112.8}]
+set lift [expr {$reach + 44.0 + 146.85}]
 
 # m2 from a pad at x y to the net's track in a band
 proc drop {band net x y} {
@@ -106,22 +106,23 @@ proc small_cap {name n x sign top bottom} {
     }
 }
 
-# flying capacitor, 2 by 7 units; each plate's columns are joined by an m3 strap under the array
+# flying capacitor, 2 by 9 units of 22.2 by 30 um, so that the tile is no wider than the device row;
+# each plate's columns are joined by an m3 strap under the array
 proc flying_cap {name x y sign top bottom xtop xbottom} {
-    device $name sky130_fd_pr__cap_mim_m3_1 $x $y w 29.3 l 29.3 nx 2 ny 7
+    device $name sky130_fd_pr__cap_mim_m3_1 $x $y w 22.2 l 30 nx 2 ny 9
     if {$sign < 0} { flip $name }
-    foreach {rel width strap net xend} [list -0.86 0.26 -110.1 $bottom $xbottom 31.5 0.26 -110.1 $bottom $xbottom \
-            -16.91 0.26 -112.3 $top $xtop 15.45 0.26 -112.3 $top $xtop] {
+    foreach {rel width strap net xend} [list -0.86 0.26 -144.15 $bottom $xbottom 24.4 0.26 -144.15 $bottom $xbottom \
+            -13.36 0.26 -146.35 $top $xtop 11.9 0.26 -146.35 $top $xtop] {
         set px [expr {$x + $sign * $rel}]
         set py [expr {$y + $strap}]
-        area m4 [expr {$px - $width}] [expr {$py - 0.5}] [expr {$px + $width}] [expr {$y - 100.0}]
+        area m4 [expr {$px - $width}] [expr {$py - 0.5}] [expr {$px + $width}] [expr {$y - 134.0}]
         via3_at $px $py
         area m3 [expr {min($px, $xend) - 0.22}] [expr {$py - 0.25}] [expr {max($px, $xend) + 0.22}] [expr {$py + 0.25}]
     }
-    via2_at $xbottom [expr {$y - 110.1}]
-    drop A $bottom $xbottom [expr {$y - 110.1}]
-    via2_at $xtop [expr {$y - 112.3}]
-    drop A $top $xtop [expr {$y - 112.3}]
+    via2_at $xbottom [expr {$y - 144.15}]
+    drop A $bottom $xbottom [expr {$y - 144.15}]
+    via2_at $xtop [expr {$y - 146.35}]
+    drop A $top $xtop [expr {$y - 146.35}]
 }
 
 proc partner {net} {
@@ -176,17 +177,17 @@ box [um 14.715] [um -2.6] [um 19.515] [um 2.6]
 sky130::deep_nwell_draw
 
 # gate and well capacitors
-small_cap CP1 6 -8.55 1  gp1 nb1
-small_cap CN1 2 -2.85 1  gn1 b2
-small_cap CN2 2 2.85  -1 gn2 b1
-small_cap CP2 6 8.55  -1 gp2 nb2
+small_cap CP1 10 -8.55 1  gp1 nb1
+small_cap CN1 6 -2.85 1  gn1 b2
+small_cap CN2 6 2.85  -1 gn2 b1
+small_cap CP2 10 8.55  -1 gp2 nb2
 small_cap CX  1 16.8  1  x   b1
 small_cap CD  3 24.68 1  x   out
 small_cap CH  2 33.9  1  h   out
 
 # flying capacitors
-flying_cap C1 -38.5 $lift 1  top1 bot1 -12.5 -41.0
-flying_cap C2 38.5  $lift -1 top2 bot2 12.5  41.0
+flying_cap C1 -26.2 $lift 1  top1 bot1 -12.5 -41.0
+flying_cap C2 26.2  $lift -1 top2 bot2 12.5  41.0
 
 # tracks, with the rails and ports running to the cell's edges
 foreach key [array names landings] {

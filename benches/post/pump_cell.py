@@ -6,8 +6,6 @@ import numpy as np
 sys.path.insert(0, "tools")
 import measure  # noqa: E402
 
-PFET = "@m.x{cell}.xmp{side}.msky130_fd_pr__pfet_01v8_lvt[id]"
-
 
 def last_periods(t, clock, level, count=4):
     edges = measure.crossings(t, clock, level, "rise")
@@ -30,15 +28,19 @@ def ron(t, near, far, step, t0, t1):
     return step / (far - near)
 
 
-def reverse_current(t, phase, level, first, second, t0, t1):
-    """Average reverse current of both pfets, each integrated over its own off half.
+def reverse_current(t, current, first, second, level, t0, t1):
+    """Average current from the held output back into the cell while neither boost line is high.
 
-    The first pfet is off while phase is low and the second while it is high; a pfet's
-    drain current is positive in the forward direction, from its plate to out.
+    No switch should conduct forward then, so the net current back is the off switches' reverse
+    current. It is read at the port because the extraction renames the devices. The charge that the
+    plate edges pull back through the junctions on out returns within the same window and cancels. A
+    switch still conducting forward as its boost falls reads as negative reverse current.
     """
-    low = phase < level
-    charge = windowed(t, np.clip(-first, 0, None), low, t0, t1) + windowed(t, np.clip(-second, 0, None), ~low, t0, t1)
-    return charge / (t1 - t0)
+    gap = (first < level) & (second < level) & (t >= t0) & (t <= t1)
+    width = measure.integral(t, gap.astype(float), t0, t1)
+    if not width > 0:
+        raise measure.MeasureError("no window with both boost lines low")
+    return -windowed(t, current, gap, t0, t1) / width
 
 
 def edge_charge(t, current, first, second, level, t0, t1, periods):
@@ -80,13 +82,11 @@ def figures(data):
     b0, b1, _ = last_periods(t, data["v(pb1)"], vout / 2)
     c0, c1, _ = last_periods(t, data["v(pc1)"], vout / 2)
     n0, n1, _ = last_periods(t, data["v(pn1)"], vout / 2)
-    l0, l1, _ = last_periods(t, data["v(ln1)"], vin / 2)
 
-    # boosted cell
     yield "ron_kohm", ron(t, data["i(vr1)"], data["i(vr2)"], step, a0, a1) / 1e3
-    for name, cell, phase, t0, t1 in (("1mhz", "q1", "v(pb1)", b0, b1), ("3mhz", "q3", "v(pc1)", c0, c1)):
-        first, second = (data[PFET.format(cell=cell, side=side)] for side in (1, 2))
-        yield f"reverse_{name}_na", reverse_current(t, data[phase], vout / 2, first, second, t0, t1) * 1e9
+    for name, cell, lines, t0, t1 in (("1mhz", "q1", "bb", b0, b1), ("3mhz", "q3", "bc", c0, c1)):
+        first, second = data[f"v({lines}1)"], data[f"v({lines}2)"]
+        yield f"reverse_{name}_na", reverse_current(t, data[f"i(v{cell})"], first, second, vout / 2, t0, t1) * 1e9
 
     vg = float(np.max(data["v(un1)"][(t >= n0) & (t <= n1)]))
     supply = vin * measure.integral(t, -(data["i(vnlin)"] + data["i(vnlvin)"]), n0, n1)
@@ -99,7 +99,7 @@ def figures(data):
     yield "edge_charge_fc", edge_charge(t, data["i(vr1)"], data["v(ba1)"], data["v(ba2)"], vout / 2,
                                         a0, a1, count) * 1e15
 
-    # levels inside the boosted cell, over the resistance run
+    # levels inside the cell, over the resistance run
     inside = (t >= a0) & (t <= a1)
     instage = float(np.median(data["v(instage)"]))
     hold = float(np.median(data["v(r1)"]))
@@ -112,18 +112,6 @@ def figures(data):
     # idle cell: no back path from its output, plates held low
     yield "idle_back_na", -measure.average(t, data["i(vidle)"], a0, a1) * 1e9
     yield "idle_plate_v", float(max(np.max(data["v(xidle.bot1)"][inside]), np.max(data["v(xidle.bot2)"][inside])))
-
-    # plain cell, on input-level phases
-    yield "plain_ron_kohm", ron(t, data["i(vplain1)"], data["i(vplain2)"], step, a0, a1) / 1e3
-    for name, cell, phase, t0, t1 in (("1mhz", "plainq1", "v(lb1)", b0, b1), ("3mhz", "plainq3", "v(lc1)", c0, c1)):
-        first, second = (data[PFET.format(cell=cell, side=side)] for side in (1, 2))
-        yield f"plain_reverse_{name}_na", reverse_current(t, data[phase], vin / 2, first, second, t0, t1) * 1e9
-    supply = vin * measure.integral(t, -(data["i(vplin)"] + data["i(vplvin)"]), l0, l1)
-    lines = vin * sum(drawn(t, data[f"i(v.xcn.v{line})"], l0, l1) for line in ("l1", "l2"))
-    yield "plain_energy_vin_pj", (supply + lines) / count * 1e12
-    yield "plain_energy_pj", (supply + lines) / count * 1e12
-    yield "plain_edge_charge_fc", edge_charge(t, data["i(vplain1)"], data["v(la1)"], data["v(la2)"], vin / 2,
-                                              a0, a1, count) * 1e15
 
 
 def main():
