@@ -116,6 +116,7 @@ save v(pin) i(vsense) v(vout) i(vload) v(xdut.ck)
 save v(xdut.run) v(xdut.lo1) v(xdut.lo2) v(xdut.bst1) v(xdut.skip) v(xdut.xarray.vg) v(xdut.split0) v(xdut.split1) v(xdut.split2) v(xdut.split3)
 save v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.xclock.vosc) v(xdut.phi1) v(xdut.phi2)
 save v(xdut.xarray.o9) v(xdut.xarray.i10) v(xdut.xarray.i9) v(xdut.xarray.o2)
+save v(xdut.xarray.n11) v(xdut.xarray.xcell12.gn1) v(xdut.xarray.xcell12.gp1)
 run
 let vpin = v(pin)
 let iin = i(vsense)
@@ -125,5 +126,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata whole.txt vpin iin v(vout) iout ck
 wrdata nodes.txt v(xdut.run) v(xdut.lo1) v(xdut.lo2) v(xdut.bst1) v(xdut.skip) v(xdut.xarray.vg) v(xdut.split0) v(xdut.split1) v(xdut.split2) v(xdut.split3) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.xclock.vosc) v(xdut.phi1) v(xdut.phi2) v(xdut.xarray.o9) v(xdut.xarray.i10) v(xdut.xarray.i9) v(xdut.xarray.o2)
+wrdata gates.txt v(vout) v(xdut.xarray.n11) v(xdut.xarray.xcell12.gn1) v(xdut.xarray.xcell12.gp1)
 .endc
 .end

@@ -37,11 +37,31 @@ def test_whole_known_record():
     assert found["ripple_mv"] == pytest.approx(20, rel=0.01)
 
 
+def gates_record(nfet=1.2, pfet=0.9):
+    t = np.arange(0, 20e-6, 2e-9)
+    wave = 0.5 + 0.5 * np.sin(2 * math.pi * 1e6 * t)
+    return {"time": t, "v(vout)": np.full_like(t, 1.5), "v(xdut.xarray.n11)": np.full_like(t, 1.0),
+            "v(xdut.xarray.xcell12.gn1)": 1.0 + nfet * wave, "v(xdut.xarray.xcell12.gp1)": 1.5 - pfet * wave}
+
+
+def test_whole_peaks_pick_the_larger_gate_drive_in_either_order():
+    record = whole_record()
+    record["v(vout)"] = record["v(vout)"] + np.where(record["time"] > 10e-6, 0.3, 0.0)
+    assert post("whole").peaks(record, gates_record(1.2, 0.9))["vgs_boost_max"] == pytest.approx(1.2, rel=1e-3)
+    assert post("whole").peaks(record, gates_record(0.9, 1.2))["vgs_boost_max"] == pytest.approx(1.2, rel=1e-3)
+    assert post("whole").peaks(record, gates_record())["vout_peak"] == pytest.approx(1.76, abs=1e-3)
+
+
 def test_whole_pce_follows_input_current():
     low = post("whole").figures(whole_record(iin=30e-6))["pce_pct"]
     high = post("whole").figures(whole_record(iin=60e-6))["pce_pct"]
     assert high == pytest.approx(100 * 14.5 / 30.5, rel=1e-3)
     assert low > 1.9 * high
+
+
+def test_whole_refuses_more_power_out_than_in():
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        post("whole").figures(whole_record(iin=20e-6, iout=10e-6))
 
 
 def test_whole_no_load_gives_no_pce():
@@ -105,6 +125,14 @@ def test_step_release_at_known_level():
     assert found["vout_after_release"] == pytest.approx(1.2 * (1 - math.exp(-(8 * math.log(4) + 20) / 8)), rel=1e-3)
 
 
+def test_step_ignores_a_release_kick_near_0_v():
+    record = step_record(tau=8e-6, final=1.2, delay=2e-6)
+    kick = (record["time"] > 1e-6) & (record["time"] < 1.2e-6)
+    record["rel"] = np.where(kick, 0.2, record["rel"])
+    found = dict(post("step").figures(record))
+    assert found["release_us"] == pytest.approx(2 + 8 * math.log(4), abs=0.02)
+
+
 def test_step_refuses_a_starter_that_never_releases():
     record = step_record()
     record["rel"] = np.zeros_like(record["time"])
@@ -128,8 +156,11 @@ def test_step_without_clock_fails():
 def test_step_refuses_settling_below_the_output_range():
     found = {}
     record = step_record(final=0.15)
-    # released early, and then the output collapses
-    record["rel"] = np.where(record["time"] > 5e-6, 1.0, 0.0)
+    # the output reaches 0.95 V, the starter releases, and then the output collapses to 0.15 V
+    t = record["time"]
+    record["v(vout)"] = np.where(t < 20e-6, 0.95 * np.clip((t - 1e-6) / 10e-6, 0, 1),
+                                 0.15 + 0.8 * np.exp(-(t - 20e-6) / 3e-6))
+    record["rel"] = np.where(t > 12e-6, 1.0, 0.0)
     with pytest.raises(measure.MeasureError, match="below 1.0 V"):
         for name, value in post("step").figures(record):
             found[name] = value

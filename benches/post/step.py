@@ -13,9 +13,16 @@ LOWEST_OUTPUT = 1.0
 AFTER_RELEASE = 20e-6
 
 
+RELEASE_FLOOR = 0.5
+
+
 def release(t, rel, vout, start):
-    """First time after start at which the starter's release line rises through half the output."""
-    above = rel > vout / 2
+    """First time after start at which the starter's release line rises through half the output.
+
+    The step itself kicks the release line while the output is still near 0 V, so a release
+    counts only with the output above RELEASE_FLOOR.
+    """
+    above = (rel > vout / 2) & (vout > RELEASE_FLOOR)
     index = np.nonzero(~above[:-1] & above[1:] & (t[1:] > start))[0]
     return None if len(index) == 0 else float(t[index[0] + 1])
 

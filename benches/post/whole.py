@@ -32,8 +32,28 @@ def figures(data):
         "vout_drift_mv": drift * 1e3,
     }
     if p_out > 0:
-        result["pce_pct"] = 100 * p_out / (p_in + CONTROLLER_ESTIMATE_W)
+        pce = 100 * p_out / (p_in + CONTROLLER_ESTIMATE_W)
+        # stored charge still leaving the circuit can push the ratio past 100%, which is no efficiency
+        if pce > 100:
+            raise measure.MeasureError(f"output power {p_out * 1e6:.3g} uW exceeds the input power: not settled")
+        result["pce_pct"] = pce
     return result
+
+
+def peaks(data, gates, settle=1e-6):
+    """Highest output, and highest gate-source voltage on the last cell's boosted switches, after settle.
+
+    The last cell sits at the top of its path, so its nfet (source on its input) and pfet (source on
+    the output) see the largest boosted gate voltages.
+    """
+    t = data["time"]
+    after = t >= settle
+    if not np.any(after):
+        raise measure.MeasureError(f"the record ends before {settle:g} s")
+    g = gates["time"] >= settle
+    nfet = gates["v(xdut.xarray.xcell12.gn1)"][g] - gates["v(xdut.xarray.n11)"][g]
+    pfet = gates["v(vout)"][g] - gates["v(xdut.xarray.xcell12.gp1)"][g]
+    return {"vout_peak": float(np.max(data["v(vout)"][after])), "vgs_boost_max": float(max(np.max(nfet), np.max(pfet)))}
 
 
 def switch_drops(data, nodes, start, stop):
@@ -53,6 +73,7 @@ def main():
     nodes = measure.load(os.path.join(folder, "nodes.txt"))
     t = data["time"]
     result.update(switch_drops(data, nodes, t[-1] - WINDOW, t[-1]))
+    result.update(peaks(data, measure.load(os.path.join(folder, "gates.txt"))))
     for name, value in result.items():
         measure.emit(name, value)
 
