@@ -31,6 +31,13 @@ layout-png: build/gds/pump_cell.gds tools/layout_png.py
 	mkdir -p doc
 	$${PYTHON_EXE:-python3} tools/layout_png.py build/gds/pump_cell.gds doc/pump_cell_layout.png
 
+.PHONY: schematic-svg
+schematic-svg: cells/pump_cell.sch
+	mkdir -p doc $(HOME)/.xschem
+	xschem -x -q --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc --tcl 'set undo_type memory' \
+	  --svg --plotfile doc/pump_cell_schematic.svg $<
+	test -s doc/pump_cell_schematic.svg
+
 rtl:
 	bash tools/build_rtl.sh
 

@@ -11,7 +11,7 @@ C {iopin.sym} -400 -330 0 0 {name=p4 lab=vss}
 T {PTAT core} -60 -260 0 0 0.2 0.2 {}
 T {reference for every 2/4 mirror} -230 -160 0 0 0.2 0.2 {}
 T {8 units, n Ut ln 8 on the resistor} -230 140 0 0 0.2 0.2 {}
-T {about 4 MOhm, 15 nA} 100 370 0 0 0.2 0.2 {}
+T {about 4 MOhm, 15 nA} 150 370 0 0 0.2 0.2 {}
 T {start-up} 440 -260 0 0 0.2 0.2 {}
 T {kicks the core as vout rises} 510 -120 0 0 0.2 0.2 {}
 T {start-up injector} 700 60 0 0 0.2 0.2 {}
@@ -136,10 +136,10 @@ N 20 100 140 100 {}
 N 140 100 180 100 {}
 N 220 40 140 40 {}
 N 140 40 140 100 {}
-N -20 130 -20 190 {}
 N -20 250 -20 270 {}
 N -20 330 -20 350 {}
 N -20 410 -20 430 {}
+N -20 130 -20 190 {}
 N -20 490 -20 560 {}
 N 220 130 220 560 {}
 N -20 -100 -20 -130 {}

@@ -150,7 +150,6 @@ N -20 240 -40 240 {}
 N 0 190 0 200 {}
 N 0 200 0 210 {}
 N -20 320 -40 320 {}
-N 0 270 0 290 {}
 N -20 400 -40 400 {}
 N 0 350 0 370 {}
 N -20 480 -40 480 {}
@@ -165,6 +164,7 @@ N 0 680 0 690 {}
 N -20 800 -40 800 {}
 N 0 750 0 760 {}
 N 0 760 0 770 {}
+N 0 270 0 290 {}
 N -40 -400 -40 -320 {}
 N -40 -320 -40 -240 {}
 N -40 -240 -40 -160 {}

@@ -105,7 +105,7 @@ C {lab_pin.sym} 60 60 0 0 {name=l8 sig_type=std_logic lab=sel1}
 C {lab_pin.sym} 100 90 0 1 {name=l9 sig_type=std_logic lab=vosc}
 C {lab_pin.sym} 100 60 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 -60 0 0 {name=R2
-L=200
+L=420
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -130,6 +130,7 @@ C {lab_pin.sym} 260 60 0 0 {name=l12 sig_type=std_logic lab=sel0}
 C {lab_pin.sym} 300 90 0 1 {name=l13 sig_type=std_logic lab=vosc}
 C {lab_pin.sym} 300 60 0 1 {name=l14 sig_type=std_logic lab=vss}
 T {2S at ss has only 0.08 V of headroom; the switches are wide for 0.45 V of gate drive at VOUT = 0.8 V} 60 260 0 0 0.2 0.2 {}
+T {R2 drops vosc in 2S, which holds the tt clock at 0.5 V under 1.2 MHz} 60 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -60 0 0 {name=MLK
 W=64
 L=0.35
