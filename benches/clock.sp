@@ -28,15 +28,25 @@ rskip skips skip 10k
 
 xclk vin_clk vout vref sel0 sel1 sel2 skip phi1 phi2 bst1 bst2 ck 0 clockgen
 
-* twelve cells' phase and boost inputs on each line, and the line's wiring
-xl1 0 phi1 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=12 m=12
-xl2 0 phi2 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=12 m=12
-xl3 0 bst1 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 mult=12 m=12
-xl4 0 bst2 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 mult=12 m=12
-cw1 phi1 0 0.4p
-cw2 phi2 0 0.4p
-cw3 bst1 0 0.25p
-cw4 bst2 0 0.25p
+* each phase line: twelve pull-down gates, two pull-up drivers' inputs (vgrail's too on phi1) and 0.2 pF of wiring
+xg1 0 phi1 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=12 m=12
+xg2 0 phi2 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=12 m=12
+xd1 0 phi1 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 sa=0 sb=0 sd=0 mult=2 m=2
+xd2 0 phi2 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 sa=0 sb=0 sd=0 mult=2 m=2
+xe1 rail phi1 rail rail sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=2 m=2
+xe2 rail phi2 rail rail sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=2 m=2
+xv1 0 phi1 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=2 m=2
+xv2 rail phi1 rail rail sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+cw1 phi1 0 0.2p
+cw2 phi2 0 0.2p
+
+* each boost line: twelve cells' boost inverters and 0.2 pF of wiring
+xb1 rail bst1 rail rail sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=12 m=12
+xb2 rail bst2 rail rail sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=12 m=12
+xc1 0 bst1 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=12 m=12
+xc2 0 bst2 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=12 m=12
+cw3 bst1 0 0.2p
+cw4 bst2 0 0.2p
 
 * start the ring from one forced node rather than from its balanced point
 .ic v(xclk.rob)=0

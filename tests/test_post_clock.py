@@ -72,10 +72,10 @@ def test_known_sweep():
 
 
 def test_gap_and_margin_at_the_fastest_point():
-    # at 28 periods in 6 us a tenth of a period is 21.4 ns; the boost lead is 0.02 of it
-    found = dict(post("clock").figures(clock_record()))
-    assert found["gap_ns"] == pytest.approx(0.1 * 6e-6 / 28 * 1e9, rel=0.02)
-    assert found["margin_ns"] == pytest.approx(0.02 * 6e-6 / 28 * 1e9, rel=0.05)
+    # at 28 periods in 6 us a period is 214 ns; taken at the far tenths, each edge of 0.01 period costs 0.008
+    found = dict(post("clock").figures(clock_record(step=0.25e-9)))
+    assert found["gap_ns"] == pytest.approx(0.092 * 6e-6 / 28 * 1e9, abs=0.3)
+    assert found["margin_ns"] == pytest.approx(0.012 * 6e-6 / 28 * 1e9, abs=0.3)
 
 
 def test_overlapping_phases_give_a_negative_gap():

@@ -17,11 +17,12 @@ def ramp(t, start, stop, edge=10e-9):
     return np.minimum(np.clip((phase - start) / edge + 0.5, 0, 1), np.clip((stop - phase) / edge + 0.5, 0, 1))
 
 
-def record(gap1=40e-9, gap2=60e-9, lead=(25e-9, 30e-9, 35e-9, 20e-9), rail=(1.0, 0.8)):
+def record(gap1=40e-9, gap2=60e-9, lead=(25e-9, 30e-9, 35e-9, 20e-9), rail=(1.0, 0.8), pullup=(3e-9, 3e-9, 5e-9, 5e-9)):
     """phi1 from 0 to 340 ns, phi2 from 340 ns + gap1 to 800 ns - gap2; boost leads in ns.
 
     lead holds bst1 rise, bst1 fall, bst2 rise and bst2 fall, each from its own phase edge.
-    The rail steps from its first value to its second halfway through.
+    The rail steps from its first value to its second halfway through. pullup holds the lag of
+    pua1, pua2, pub1 and pub2 behind their phases, on a gate rail 0.5 V above the output rail.
     """
     t = np.arange(0, 20e-6, 1e-9)
     vout = np.where(t < 10e-6, rail[0], rail[1])
@@ -34,23 +35,34 @@ def record(gap1=40e-9, gap2=60e-9, lead=(25e-9, 30e-9, 35e-9, 20e-9), rail=(1.0,
     }
     data = {"time": t, "v(vout)": vout, "v(ck)": vout * shapes["phi1"], "i(vout)": np.full_like(t, 1e-6)}
     data.update({f"v({name})": vout * shape for name, shape in shapes.items()})
+    data["v(vg)"] = vout + 0.5
+    for lag, name, start, stop in zip(pullup, ("pua1", "pua2", "pub1", "pub2"), (50e-9, start2) * 2, (stop1, stop2) * 2):
+        data[f"v({name})"] = data["v(vg)"] * ramp(t, start + lag, stop + lag)
     return data
 
 
 def test_known_gap_and_margin():
+    # taken at the far tenths of the rail, each 10 ns edge costs 8 ns of gap or lead
     found = dict(post("phases").figures(record()))
-    assert found["gap_ns"] == pytest.approx(40.0, abs=0.5)
-    assert found["margin_ns"] == pytest.approx(20.0, abs=0.5)
+    assert found["gap_ns"] == pytest.approx(32.0, abs=0.5)
+    assert found["margin_ns"] == pytest.approx(12.0, abs=0.5)
+    assert found["pullup_gap_ns"] == pytest.approx(27.0, abs=0.5)
+
+
+@pytest.mark.parametrize("pullup, smallest", [((9e-9, 3e-9, 5e-9, 5e-9), 23.0), ((3e-9, 3e-9, 12e-9, 5e-9), 20.0)])
+def test_pullup_gap_is_the_latest_copy_in_either_order(pullup, smallest):
+    found = dict(post("phases").figures(record(pullup=pullup)))
+    assert found["pullup_gap_ns"] == pytest.approx(smallest, abs=0.5)
 
 
 @pytest.mark.parametrize("gap1, gap2, smallest", [(40e-9, 10e-9, 60.0), (70e-9, 5e-9, 55.0)])
 def test_gap_is_the_smaller_of_both_in_either_order(gap1, gap2, smallest):
     # the gap after phi2 is gap2 plus the 50 ns before phi1 rises
     found = dict(post("phases").figures(record(gap1=gap1, gap2=gap2)))
-    assert found["gap_ns"] == pytest.approx(min(gap1 * 1e9, smallest), abs=0.5)
+    assert found["gap_ns"] == pytest.approx(min(gap1 * 1e9, smallest) - 8.0, abs=0.5)
 
 
-@pytest.mark.parametrize("lead, smallest", [((25e-9, 30e-9, 35e-9, 20e-9), 20.0), ((10e-9, 30e-9, 35e-9, 45e-9), 10.0)])
+@pytest.mark.parametrize("lead, smallest", [((25e-9, 30e-9, 35e-9, 20e-9), 12.0), ((10e-9, 30e-9, 35e-9, 45e-9), 2.0)])
 def test_margin_is_the_smallest_lead_in_either_order(lead, smallest):
     found = dict(post("phases").figures(record(lead=lead)))
     assert found["margin_ns"] == pytest.approx(smallest, abs=0.5)
@@ -58,12 +70,12 @@ def test_margin_is_the_smallest_lead_in_either_order(lead, smallest):
 
 def test_overlap_gives_a_negative_gap():
     found = dict(post("phases").figures(record(gap1=-20e-9)))
-    assert found["gap_ns"] == pytest.approx(-20.0, abs=0.5)
+    assert found["gap_ns"] == pytest.approx(-28.0, abs=0.5)
 
 
 def test_boost_falling_after_its_phase_gives_a_negative_margin():
     found = dict(post("phases").figures(record(lead=(25e-9, -15e-9, 35e-9, 20e-9))))
-    assert found["margin_ns"] == pytest.approx(-15.0, abs=0.5)
+    assert found["margin_ns"] == pytest.approx(-23.0, abs=0.5)
 
 
 def test_lines_are_taken_against_the_rail_as_it_steps():
@@ -98,3 +110,12 @@ def test_garbled_record_fails(tmp_path):
     result = run_post("phases", tmp_path)
     assert result.returncode != 0
     assert "phases.txt:3: not a number" in result.stderr
+
+
+def test_record_ending_inside_a_phase_is_not_a_lost_boost():
+    # cut the record 5 ns after bst1 falls, before phi1 falls
+    data = record()
+    keep = data["time"] <= 19.2e-6 + 340e-9 - 30e-9 + 5e-9
+    cut = {name: values[keep] for name, values in data.items()}
+    found = dict(post("phases").figures(cut))
+    assert found["margin_ns"] == pytest.approx(12.0, abs=0.5)

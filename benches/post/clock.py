@@ -75,13 +75,10 @@ def figures(data):
             found = [f for (name, at, _, _), f in zip(windows, frequencies) if name == band and abs(at - level) < 1e-3]
             yield f"f_{band.lower()}_{end}_mhz", found[0] / 1e6
 
-    # phase order over every point
+    # phase order over every point, at the far tenths of the rail
     lines = {name: data[f"v({name})"] / rail for name in phases.LINES}
-    gaps, margins = [], []
-    for _, _, start, stop in windows:
-        gaps.append(measure.dead_time(t, lines["phi1"], lines["phi2"], 0.5, start, stop))
-        margins.append(min(phases.boost_margin(t, lines["phi1"], lines["bst1"], 0.5, start, stop),
-                           phases.boost_margin(t, lines["phi2"], lines["bst2"], 0.5, start, stop)))
+    gaps = [phases.gap(t, lines, start, stop) for _, _, start, stop in windows]
+    margins = [phases.margin(t, lines, start, stop) for _, _, start, stop in windows]
     yield "gap_ns", min(gaps) * 1e9
     yield "margin_ns", min(margins) * 1e9
 
