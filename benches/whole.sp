@@ -63,7 +63,7 @@ rload load 0 {rload}
 .ic v(vout) = vstart
 + v(xdut.vbp) = 'vstart - 0.55' v(xdut.vbn) = 0.45 v(xdut.xarray.vg) = 'vin + min(vstart, 1.1)'
 + v(compensation) = '1k * ((nstage + 1) * iload + 10u)'
-+ v(pin) = vin v(sense) = vin v(xdut.xstarter.r3) = vstart v(xdut.xstarter.rel) = vstart v(xdut.xstarter.relb) = 0
++ v(pin) = vin v(sense) = vin v(xdut.xstarter.tap) = 'vstart / 3' v(xdut.xstarter.rel) = vstart v(xdut.xstarter.relb) = 0
 + v(xdut.xdetector.tap_low) = '0.789 * vin' v(xdut.xdetector.tap_high) = '0.638 * vin'
 + v(xdut.xarray.n1) = 'vin * (position1 + 1) - position1 * drop'
 + v(xdut.xarray.o2) = 'vin * (position2 + 1) - position2 * drop'

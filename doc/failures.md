@@ -41,12 +41,36 @@ Each entry gives what failed, its cause and the fix, with the run that showed it
 - **3S stopped at VOUT = 0.8 V.** The 1 um 3S feed switch dropped 40 mV at ss; it is now 10 um (clock bench at 0.8 V).
 - **f_ratio 4.15 at ff.** With a 3 MOhm 2S feed vosc fell to 0.204 V and the shifter missed cycles. A 1.5 MOhm feed fixed the ratio at the cost of the tt 2S ceiling, 1.32 MHz against 1.2 MHz (clock bench, ff and tt).
 
+- **Cut switch in the level shifter.** A switch in M1's drain to end the shifter's standing current gave a double bst1 pulse at tt through charge sharing; in M1's source it slowed the ring up to 1.7 times at ss (4S at 0.38 V: 1.05 against 1.53 MHz), because the shifter's drain swing couples back into the ring, and the ff current stayed at 7.5 uA. The shifter is back to its first design (clock bench, ss and ff).
+- **Standard pfets at L = 1 um in noc's delay and sense stages** were nearly off at ss with VOUT at 0.8 to 0.9 V: the boost came 270 ns after its phase and phi1 stuck in the start bench. They are lvt at L = 0.5 um now, which leak about as much at ff as a short standard pfet (39 against 28 nA/um at 1.95 V, 70 C) (clockgen_start and clock benches, ss).
+- **Every noc pfet made lvt** slowed the ring at ss to 0.93 MHz (4S at 0.36 V), because the heavier ck load changes the shifter's kickback into the ring. The four pfets driven by ck stay short standard ones (clock bench, ss).
+- **Typical ceiling.** The 2S feed at 260 um of res_xhigh_po took only 3% off the tt clock; 420 um gives 1.114 MHz in 2S at 0.5 V, at the cost of 53 mV of vosc spread at ff against 40 mV budgeted (clock bench, tt and ff).
+- **Chain stopped at start with every select low.** The 4S feed switch's inverter is on VOUT, so with all selects low the switch turned off as VOUT rose and vosc collapsed to 0.15 V. The controller's reset selects the 4S path, so sel2 is at the rail whenever VOUT is up (clockgen_start bench).
+- **Open: the chain's output-rail current.** 2.54 uA at tt and 8.8 uA at ff against several times less asked; at ff about 4.6 uA of it is standing current (level shifter and lvt leakage in noc). The skip latch's enable drops at some ck edges at ff even with skip low, so phi1 misses cycles there, and one of ten mismatch samples at ss loses a boost at VOUT = 0.8 V, because its ck high is only about 300 ns (clock and phases benches).
+
+## Drawn pump core
+
+- **Integer division in the layout scripts.** Widths of 1, 2 and 3 made `$w / 2` an integer in Tcl, so contacts landed off their targets (Magic DRC, m1, li and m2). The scripts divide in floating point.
+- **Sources strapped only to substrate rings.** LVS refused sources tied to a ring that reached vss only through the substrate. Every strapped ring now has a metal tap to vss (sign-off LVS).
+- **MIM columns not joined.** The generator's arrays leave each column's plates separate, whatever its join options. m3 straps under the array join the bottoms, and the top-plate straps land on the generator's 0.52 um m4 necks to keep m4 spacing (sign-off DRC and LVS).
+- **MIM spacing.** Contact pads within 1.34 um of a capacitor's top plate failed capm.11 and capm.2b; the contact row moved and the small MIMs sit 5.7 um apart (sign-off DRC).
+- **First floorplan too slow.** All drains down and nets split into two bands linked at the row's ends put 34 fF on gn and 42 fF on gp, and the extracted cell gave 32 kOhm at tt and 1.52 pJ a period. Drains up, the gate contact over the source, the switch core at the centre and the boost tracks nearest the devices brought it to 17.9 kOhm and 0.95 pJ (pump_cell bench on the extraction, tt).
+- **Extracted cell weak at ss.** With boost capacitors sized against the schematic's gates, the extracted cell gave 57.0 kOhm at ss (schematic 28.7), because gn and gp carry 11 to 21 fF of wiring. Boost capacitors of 6 and 10 units (from 2 and 6) and a 102 um tile (flying capacitors as 2 x 9 units of 22.2 x 30 um) give 30.1 kOhm extracted (pump_cell bench, ss).
+- **Reverse current read at the output.** Counting only the current flowing back read 180 to 300 nA at every corner, also on the schematic, because plate-edge charge through the junctions on out returns within the same window. The figure is the net average over the windows with both boosts low. At 3 MHz it reads negative, because the transfer is not finished when the boost falls, so only the 1 MHz figure is a row (pump_cell bench, ff).
+- **Open: energy of the drawn cell.** 0.899 pJ a period at tt against 0.36 pJ, of which 139 fJ from VIN, 420 fJ from the output rail and 348 fJ on the phi, bst and pu lines. Quiet tracks between the halves' boost nodes (0.975 pJ), a 6 um rail pitch (0.923 pJ), 1.2 um drivers (0.881 pJ but 33.1 kOhm at ss) and 8 boost units (0.895 pJ, 32.2 kOhm) were tried; about 0.31 pJ is spent before any wiring (plates to substrate and the schematic's own), so 0.36 pJ needs fewer output-domain devices in each cell (pump_cell bench on the extraction, tt).
+
 ## Starter
 
 Two designs were built; neither releases at every corner. The step bench from rest (150 kOhm, 100 pF, 0.45 V source behind 1 kOhm) and the starter's own bench are the runs.
 
 - **First design, five variants.** A ring on VIN with a taper and two cross-coupled stages (25 MHz at tt outran the drivers, 5 mV at tt); a loaded ring with non-overlap NOR gates (runt pulses, overlapping plates, natives conducting backwards, 0.24 V at tt); a release line that floated to VOUT at low VOUT and then oscillated at ff; inverter-driven pfet gates that could not turn off below VIN plus a threshold (backward conduction); an exponential second stage that deadlocked. The best stalled at 0.61 V at tt, 0.73 V at ff and 0.10 V at ss (starter bench). Cause: at 0.45 V of gate drive an lvt nfet gives about 13 nA/um at ss, so every falling edge on a plate or a large gate is slow, and a native nfet cannot be turned off as a pull-down.
 - **Second design: a gate rail first.** A self-starting auxiliary doubler (6 pF a side, native input switches) makes a gate rail vh, level shifters on vh drive the plate pull-downs and the switches, and the ring and phase chains stay on VIN with forward-biased nfets (0.26 uA/um at ss against 18 nA/um without). Twelve variants were tried (rail precharge, max selectors, ring on the rail, split-input and series-pfet shifters, release isolation, header, ring capacitors, larger pull-ups). Best: release at 24.3 us and 0.98 V at tt; 0.632 V at ss and 0.754 V at ff after 100 us, without release (starter bench). At ss the plate pull-ups have only VIN of drive and the rail reaches 0.65 V rather than 2 VIN; at ff the ring runs at 5 to 6 MHz, the cell draws about 100 uA and the pin sags to 0.35 V. Released, it draws 150 nA from VOUT at ff against 100 nA budgeted.
+
+## Decoupling and benches
+
+- **Varactor model diverged.** In the step bench at tt the kit's cap_var_lvt in cin stopped the run at 16.7 us with a log-cosh overflow inside the model's own charge expression, and "timestep too small". cin's accumulation capacitance is now a pfet with its gate on VIN over an n-well at vss (324 units of 50 x 10 um, 1.33 pF a unit at 0.36 V at tt), which runs through the same step (step bench, tt).
+- **XSPICE models cut the truncation tolerance.** With the co-simulated controller present ngspice lowers trtol from 7 to 1, which took a whole-circuit run to 56 s a microsecond; `set xtrtol=7` keeps the analog default and brings it to 29 s (development runs of the whole bench, tt, 3 us).
+- **Starter armed at the start of every whole-circuit run.** From initial conditions the starter's release divider tap started at 0 V, so its comparator armed the starter at once, which drew 100 uA at ff and slowed the run. The bench now starts the tap, the comparator output and the release line at their released levels (development runs of the whole bench, ff).
 
 ## Detector and controller
 
