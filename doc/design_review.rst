@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Findings R1 to R19 come from the review of the plan before design work, in which concrete cases were worked by hand, and S1 to S5 from a second reading of the plan and the specification. Each row gives the failing case, its severity, the fix taken in the design, the run that covers it and the result of that run now. A result names the run that produced it. "Not run" means exactly that.
+Findings R1 to R19 come from the review of the plan before design work, R20 to R24 from the review of the revision that takes gate drive from VOUT, and S1 to S5 from a second reading of the plan and the specification. Each row gives the failing case, its severity, the fix taken in the design, the run that covers it and the result of that run. A result names the run that produced it: the sign-off run is `signoff run signoff/yerlo.toml` of this revision, development runs are `signoff sim` runs of one bench, named in doc/failures.md. "Not run" means exactly that.
 
 .. list-table::
    :header-rows: 1
@@ -16,135 +16,165 @@ Findings R1 to R19 come from the review of the plan before design work, in which
    * - R1
      - blocker
      - With every switch driver at 0 V, cells 3 to 12 pump from VOUT into VOUT and draw about 180 uA, so the pin sags and VOUT stalls near 0.6 V.
-     - Cells 3 to 12 are gated by run, a VOUT-domain level from runen that stays low until VOUT can hold the switch configuration.
+     - Cells 3 to 12 are gated by run, a VOUT-domain level from runen that follows VOUT; run low holds both plates low and the boosts off.
      - step bench, pin voltage, input current and VOUT 10 us after the step
-     - Miss. Step bench at tt, 10 us after the step: pin 0.444 V, 6.4 uA in, VOUT 0.099 V. The start cells do not charge their flying capacitors, and VOUT settles at 0.17 V (0.13 V at ff, 0.05 V at ss).
+     - Step bench at tt (development run on the schematic core): 10 us after the step the pin is at 0.393 V with 61.8 uA in, all of it the starter's, and VOUT at 0.79 V; run rises near 0.78 V and the array then pumps. See step_settle for the rest of the start.
    * - R2
      - blocker
      - Reset gives 2S, which delivers about 0.9 V at 0.36 V and 10 uA, so a detector needing 0.95 V never lets the controller leave 2S.
-     - Detector, swdrv and controller are designed to work from VOUT = 0.8 V at ss, 0 C, and the controller's bridges switch at 0.7 V.
-     - whole circuit at ss, 0 C, 0.36 V, 10 uA from reset, outside CI
-     - Miss, not reached. The whole-circuit runs at ss, 0.36 V of the sign-off run start from reset, but the ring does not start at ss, so the detector and controller at 0.8 V are not exercised.
+     - Detector, switch drivers, level shifter, noc and controller work from VOUT = 0.8 V at ss, 0 C; the boosted cell and VG make 2S stronger at low VOUT.
+     - whole circuit at ss, 0 C, 0.36 V, 10 uA from reset
+     - Miss. The whole bench at ss, 0.36 V starts from reset in the sign-off run: 2S there delivers less than the load and the output domain, the output decays below 0.7 V before the debounce reaches 3S, and the clock stops (function_corners in signoff/pending). The array alone in 2S at ss, 0.36 V delivers at most 9.45 uA (array bench).
    * - R3
      - major
      - Asking for the 2S source path in reset starves the ring while the 2S path's nfet lacks gate drive.
-     - Reset keeps the 4S source path (a pfet that conducts at 0 V), and every select change is make-before-break.
-     - step bench, vosc and lowest clock frequency between the first edge and t90
-     - Partly shown. Step bench: the ring starts 0.83 us after the step at tt (0.39 us at ff, 6.8 us at ss) on the 4S path. vosc and the lowest clock before t90 are not printed, because the output never settles in range.
+     - Reset keeps the 4S source path; every select change is make-before-break; the chain starts as VOUT ramps with sel2 at the rail.
+     - clockgen_start bench, output rail at the first boost pulse (row clock_start)
+     - Met in the clock chain's development runs: first boost at VOUT 0.70 V at ss, 0.56 V at tt, 0.41 V at ff. The sign-off run judges clock_start.
    * - R4
      - major
      - FORCE_MODE could select 4S at 0.65 V and put 2.6 V on 1.8 V devices.
      - A forced request is granted only with at most as many stages as the detector asks for.
      - controller directed test (force 4S with both flags low gives 2S)
-     - Met. The directed Icarus test (tests/rtl) passes, with force 4S and both flags low giving 2S, and 0 failures.
+     - Met. The directed Icarus test (tests/rtl) passes, with 0 failures.
    * - R5
      - major
      - At ss, the boundary-9 link and boundary-8 input switch have little or no overdrive with grounded p-wells and an n-well on VOUT.
-     - Switch wells follow their own terminals, and the switches are sized within the fast-switching budget at VOUT = 1.0 V.
-     - whole bench at ss, 0.36 V, config = 4, drops across both switches
-     - Not measured. The ss whole runs at 0.36 V, config = 4, have no clock. At tt, 0.5 V in 2S the bench prints 4.9 mV across the link and 0.9 mV across the input switch.
+     - Switch wells follow their own terminals, and sw_in takes its gate from VG (VIN + about 1 V).
+     - whole bench at ss, 0.36 V in 4S, drops across both switches
+     - Not reached at ss: the ss whole runs collapse in 2S before 4S (R2). At tt, 0.5 V in 2S the sign-off run prints the drops of the extracted core (drop_link9_mv, drop_in8_mv in the report); a development run gave 6.9 and 1.2 mV.
    * - R6
      - major
      - Hysteresis lets 3S hold at 0.36 V and 2S at 0.445 V, and no row ran those states.
-     - Clock budgets at each band bottom, and rows vout_held_3s and vout_held_2s through the force pins.
+     - Clock floors at each band bottom (project rows clock_floor_3s and clock_floor_2s) and the locked rows vout_held_3s and vout_held_2s through the force pins.
      - rows vout_held_3s and vout_held_2s at every corner
-     - Miss. At tt, vout_held_3s collapses to 0 V and vout_held_2s gives 0.90 V (sign-off run); both are pending.
+     - See the sign-off run (README results table); the array alone gives 1.175 V in 3S at ss, 0.36 V and 1.178 V in 2S at ss, 0.445 V at 10 uA (array bench).
    * - R7
      - blocker
      - An lvt switch driven by the clock swing alone cannot serve both ss (too weak at 0.36 V) and ff (too leaky at Vgs = 0).
-     - The plain cell is the first cut for the typical corner, and the pump_cell bench measures it against a candidate with more gate drive.
-     - pump_cell bench, on resistance at ss, reverse current at ff, energy at tt
-     - Run. pump_cell bench, plain against forward body bias: output resistance at ss 3489 and 2151 kOhm (the drivers do not switch), reverse current at ff, 0.5 V 620 and 2369 nA, energy at tt 0.63 and 1.20 pJ a period. Neither meets the slow and fast corners.
+     - The charge-transfer switches are boosted from the VOUT-domain phases, their off levels sit above out, and the plain and forward-body-bias cells are rejected.
+     - pump_cell bench: output resistance at ss, 0 C, 0.36 V, reverse current at ff, energy at tt
+     - Met on resistance and reverse current, missed on energy. Extracted boosted cell: 30.1 kOhm at ss (row cell_ron_slow, 37 kOhm), 24.8 nA back at ff, 0.5 V, 1 MHz (cell_reverse_fast, 100 nA), 0.899 pJ a period at tt (cell_energy_typical, 0.36 pJ, pending). The plain cell gave 5711 kOhm at ss.
    * - R8
      - major
      - Low MIM capacitance at ss takes 20 pF drawn to 17.8 pF and removes the 4S margin.
-     - Flying capacitors are 24 pF drawn, and the ss floors are budgeted at 21.4 pF.
+     - Flying capacitors are 24 pF drawn (18 units of 22.2 x 30 um each), and the ss floors are budgeted at 21.4 pF.
      - rows function_corners and vout_range at ss, 0.36 V
-     - Not reached. The ss rows have no clock in the sign-off run.
+     - The array alone in 4S at ss, 0.36 V, 10 uA gives 1.376 V against the 1.30 V floor (array bench). The whole circuit does not reach 4S at ss (R2).
    * - R9
      - major
      - In the non-overlap gap both bottom plates are low and both pfets return charge from out.
-     - Dead time is kept near 0.1 of the cell's switch time constant.
-     - pump_cell bench, reverse charge in the gaps at tt and ff
-     - Run. Gap charge of the plain cell 8.4 fC a period at tt and 223 fC at ff (pump_cell bench with 10 ns bench dead time). noc's own dead time is 22 ns at tt, twice the target.
+     - Boosted switches conduct only while their boost is high, and the boosts fall before the plates move.
+     - pump_cell bench, charge back per edge at tt and ff
+     - Extracted cell: 8.9 fC per edge at tt and 15.1 fC at ff, 0.5 V (development runs of the pump_cell bench; the sign-off run prints edge_charge_fc).
    * - R10
      - minor
      - 300 pF of input decoupling gives about 100 mV of ripple in 4S at ss.
-     - cin gives about 550 pF effective at 0.36 V.
+     - cin gives about 565 pF at 0.36 V (135 pF of MIM over a pfet accumulation capacitor).
      - whole bench ripple at ss, 0.36 V
-     - Not run. No ss whole run has a clock.
+     - Not measured: the ss whole runs at 0.36 V lose their clock (R2).
    * - R11
      - minor
      - No-load power grows by about 5 uW per MHz, so 8 uW holds only below about 1.4 MHz.
-     - The typical 2S clock is capped at 1.2 MHz and the fast-corner clock at 3 MHz.
-     - row noload_power and the clock bench at tt
-     - Met at tt after the 2S source feed went to 10 MOhm (see the no-load row in the README); the clock bench gives the tt 2S clock under 1.2 MHz.
+     - The typical 2S clock is capped at 1.2 MHz (row clock_ceiling_typical) and the fast-corner clock at 3 MHz (clock_ceiling_fast).
+     - clock bench at tt and ff, row noload_power
+     - Clock ceilings met in the clock chain's development runs (1.114 MHz at tt, 2.86 MHz at ff); noload_power is missed (pending), because the drawn cell's energy is 2.5 times its budget.
    * - R12
      - minor
      - A light load at the top of the 4S band gives 1.975 V with the threshold at its upper tolerance.
-     - The threshold is centred, and the case is measured.
+     - Thresholds are centred (0.375 to 0.388 V over 30 samples), and ovskip stops the phases above 1.93 V.
      - input ramp through 0.38 V at ff with no load
-     - Not run; listed in signoff/pending.
+     - Not run; listed in signoff/pending (threshold_light_load_ff).
    * - R13
      - minor
      - The controller runs from 0.8 to 1.95 V, below every sky130_fd_sc_hd library.
-     - The lowest supply is stated, and a kit flop is to be shown working at 0.8 V at ss, 0 C.
+     - The lowest supply is stated, and the kit flop is to be shown working at 0.8 V at ss, 0 C.
      - transistor bench of the kit flop at 0.8 V, ss, 0 C
-     - Not run; listed in signoff/pending.
+     - Not run; listed in signoff/pending (controller_at_0v8).
    * - R14
      - note
      - The plan gave the wrong reason for the hysteresis.
-     - Hysteresis of 5 to 10 mV at the input, set by ripple and noise at the filtered taps.
-     - detector bench falling thresholds
-     - Met at the corners without mismatch: hysteresis 7.0 and 8.5 mV at tt, 5.2 and 6.3 mV at ss, 8.2 and 9.9 mV at ff (detector bench). Over 30 mismatch samples it spans 4.7 to 10.8 mV, slightly outside 5 to 10 mV.
+     - Hysteresis of 5 to 10 mV at the input, half from divider segments shorted by lo1 and lo2, half from the comparator.
+     - detector bench, falling thresholds over 30 samples
+     - Met: 6.0 to 9.4 mV over 30 samples at tt, ss and ff (detector bench, development run); the sign-off run repeats the 30 samples.
    * - R15
      - blocker
-     - A bootstrapped cell with small switches cannot start the pump at ss, 0 C from a 0.45 V source.
-     - Applies only to a bootstrapped cell, which is not the first cut.
-     - step bench at ss with a bootstrapped cell
-     - Not run. No bootstrapped cell is built; the candidate measured is forward body bias.
+     - A boosted cell with small switches cannot start the pump at ss, 0 C from a 0.45 V source.
+     - A separate starter (own ring, gate rail, two pump stages) lifts VOUT; it releases near 0.98 V and re-arms 0.2 V lower.
+     - step bench at ss, VOUT and starter current 10 us after the step; starter released current at ff
+     - Miss. The starter releases at tt (24.3 us) but stalls near 0.63 V at ss and 0.75 V at ff (starter bench, two designs in doc/failures.md); released it draws 150 nA from VOUT at ff (starter_idle bench).
    * - R16
      - blocker
      - Boost phases level-shifted from the VIN-domain phases trail the pump edges by 250 ns at ss.
-     - Applies only to a bootstrapped cell.
-     - pump_cell with its shifter at ss and ff
-     - Not run, for the same reason.
+     - The phases are made on VOUT after the level shifter, and noc closes each edge on the sensed turn-off of the other line.
+     - phases and clock benches, gap and boost margin at 10 and 90% of the rail
+     - Met at the sign-off corners in the chain's development runs (gap 7.5 to 19.5 ns, margin 7.1 to 18.7 ns); missed in one of ten mismatch samples at ss with the rail at 0.8 V (-9.1 ns, phases_margin_slow, pending) and at the ff, 70 C, 0.36 V crossing (-4.6 ns, doc/crossings.md).
    * - R17
      - major
      - Charge sharing into small bootstraps leaves too little drive, and 2S at 0.36 V collapses.
-     - Applies only to a bootstrapped cell.
-     - whole bench at ss, 0.36 V, config = 2, from 0.8 V
-     - Not run, for the same reason.
+     - Boost capacitors of 6 and 10 MIM units, sized against the extracted gate nodes with their wiring.
+     - pump_cell bench on the extraction at ss; whole bench at ss, 0.36 V in 2S
+     - Drive on the extracted cell at ss: 0.84 V above in on the nfets and 0.68 V below out on the pfets, 30.1 kOhm (pump_cell bench). The whole circuit in 2S at ss, 0.36 V still collapses with its output-domain load (R2).
    * - R18
      - major
      - With run tied to the controller's reset, a reset leaves only cells 1 and 2 pumping and the controller never returns.
-     - run follows VOUT through runen, not the reset.
+     - run follows VOUT through runen, not the reset, and also gates the boosts.
      - step bench with RST_N held low for 20 us
-     - Miss. Step bench with RST_N held low for 20 us at tt gives the same result as R1, because the start cells fail before reset matters.
+     - Not run with the new circuit.
    * - R19
      - major
      - A restored pfet gate rests at Vgs = 0 and leaks 240 nA at ff.
-     - Applies only to a bootstrapped cell.
-     - pump_cell at ff, 70 C, 0.5 V
-     - Not run. No bootstrapped cell is built.
+     - Each pfet's off level is made in the cell about 0.25 VOUT above its out from its own boost phase.
+     - pump_cell bench at ff, 0.5 V, reverse current while pumping
+     - Met: off level 0.48 V above out at ff (schematic), 24.8 nA back at 1 MHz on the extraction (row cell_reverse_fast).
+   * - R20
+     - blocker
+     - The ring on vosc also drives a level shifter, so at ss it gives 0.6 to 0.8 MHz, and a ring sped up everywhere puts ff near 12 MHz.
+     - ovc tracks process (vosc 0.1 to 0.17 V lower at ff than at ss), and the ring has three stages on a fixed p-well bias.
+     - clock bench at both ends of each band at ss, tt and ff
+     - Met in the chain's development runs: band bottoms at ss 1.40, 1.34 and 1.44 MHz (4S, 3S, 2S), tt 2S at 0.5 V 1.114 MHz, ff highest 2.86 MHz; the sign-off run judges the clock rows.
+   * - R21
+     - blocker
+     - Pull-ups and sw_in gated from VOUT have only VOUT - VIN of drive, so the plates clip in reset at ss.
+     - Pull-ups and sw_in take their gates from VG, about VIN + min(VOUT, 1.1 V), made by vgrail.
+     - array bench at ss, 0.36 V, 2S, VOUT stepped 0.75 to 1.05 V
+     - Plates at 0.327, 0.360, 0.360 and 0.363 V and 8.72, 9.45, 7.03 and -0.11 uA delivered at 0.75, 0.85, 0.95 and 1.05 V (array bench, development run): the plates swing fully from 0.85 V up, but 2S at 0.36 V does not deliver 10 uA.
+   * - R22
+     - major
+     - A pfet gate on a coupling capacitor rests at Vgs = 0 at ff, and a clock-stopped bench hides the leak.
+     - The off level is made per cell; the pump_cell bench reads the reverse current at the held output while pumping, in the windows where both boosts are low.
+     - pump_cell bench at ff, 0.5 V, 1 and 3 MHz
+     - 24.8 nA at 1 MHz on the extraction (row cell_reverse_fast); at 3 MHz the figure reads -119 nA, because the transfer is not finished when the boost falls, so it is printed and not judged.
+   * - R23
+     - major
+     - A source step from 0.37 to 0.65 V in 4S drives VOUT past 1.95 V for about 10 us.
+     - ovskip stops the phases while VOUT is above 1.93 V.
+     - whole bench at tt and ff, source stepped 0.37 to 0.65 V and 0.44 to 0.65 V, highest VOUT and boosted gate drive
+     - ovskip trips at 1.928 to 1.930 V rising at tt, ss and ff (ovskip bench); the whole-circuit steps are not run (vout_limiter in signoff/pending). The whole bench now prints vout_peak and vgs_boost_max for them.
+   * - R24
+     - major
+     - With the ring's p-wells on vosc, the frequency changes fourfold in about 40 mV.
+     - The ring's p-wells sit on VREF (0.30 V).
+     - clock bench at each corner, vosc spread and f_ratio
+     - vosc spread 32.8, 33.7 and 53.0 mV and f_ratio 1.61, 1.97 and 3.03 at ss, tt and ff (clock bench, development runs); the ff spread is over the 40 mV budget while f_ratio holds.
    * - S1
      - major
-     - At ss, 0 C and 0.36 V into 10 uA, the two start cells settle near 0.7 V, below the run threshold, so cells 3 to 12 never start. No row starts from rest at 0.36 V.
-     - Not fixed in the first cut; the start path is sized with the corners.
+     - At ss, 0 C and 0.36 V into 10 uA nothing starts from rest.
+     - The starter is the start path.
      - start from rest at ss, 0.36 V, 10 uA
-     - Not run; listed in signoff/pending (start_from_rest_slow). The start cells already fail from rest at tt.
+     - Miss: the starter reaches 0.1 V after 100 us there (starter bench); listed in signoff/pending (start_from_rest_slow).
    * - S2
      - major
-     - After a brown-out in 4S or 3S, run falls, the controller has no clock and keeps its state, and cells 1 and 2 feed an idle cell 3.
+     - After a brown-out in 4S or 3S, run falls, the controller has no clock and keeps its state.
      - run low holds the controller in reset, which gives 2S and the 4S source path.
      - dropout and recovery with RST_N high
-     - Fixed in the controller: reset while run is low gives 2S and the 4S source path, covered by the directed Icarus test. The dropout run is listed in signoff/pending.
+     - Fixed in the controller and covered by the directed Icarus test; the dropout run is not run (brownout_recovery).
    * - S3
      - major
-     - A 0.37 to 0.65 V input step in 4S at light load drives VOUT towards 2.4 V before the controller reacts.
-     - A VOUT limiter that stops the phases above about 1.9 V is needed.
-     - 0.37 to 0.65 V input step at light load
-     - Not built; listed in signoff/pending (vout_limiter).
+     - A 0.37 to 0.65 V input step in 4S at light load drives VOUT towards 2.4 V.
+     - ovskip (R23).
+     - source step at light load
+     - See R23.
    * - S4
      - major
      - The controller must work from 0.9 V to leave 2S, but its timing is checked only at the 1.28 V library.
@@ -154,6 +184,6 @@ Findings R1 to R19 come from the review of the plan before design work, in which
    * - S5
      - major
      - A clock bench that runs only band ends misses a frequency peak inside a band.
-     - The clock bench sweeps every band in steps of 20 mV or less, ends included.
+     - The clock bench sweeps every band in steps of 20 mV or less, ends included, and refuses a coarser sweep.
      - clock bench, row clock_ratio
-     - Fixed. The clock bench sweeps every band in steps of at most 20 mV, ends included, and its post script refuses a coarser sweep (tested). clock_ratio at tt is 2.0.
+     - Fixed; see R20 and R24 for the figures.
