@@ -66,6 +66,14 @@ Two designs were built; neither releases at every corner. The step bench from re
 - **First design, five variants.** A ring on VIN with a taper and two cross-coupled stages (25 MHz at tt outran the drivers, 5 mV at tt); a loaded ring with non-overlap NOR gates (runt pulses, overlapping plates, natives conducting backwards, 0.24 V at tt); a release line that floated to VOUT at low VOUT and then oscillated at ff; inverter-driven pfet gates that could not turn off below VIN plus a threshold (backward conduction); an exponential second stage that deadlocked. The best stalled at 0.61 V at tt, 0.73 V at ff and 0.10 V at ss (starter bench). Cause: at 0.45 V of gate drive an lvt nfet gives about 13 nA/um at ss, so every falling edge on a plate or a large gate is slow, and a native nfet cannot be turned off as a pull-down.
 - **Second design: a gate rail first.** A self-starting auxiliary doubler (6 pF a side, native input switches) makes a gate rail vh, level shifters on vh drive the plate pull-downs and the switches, and the ring and phase chains stay on VIN with forward-biased nfets (0.26 uA/um at ss against 18 nA/um without). Twelve variants were tried (rail precharge, max selectors, ring on the rail, split-input and series-pfet shifters, release isolation, header, ring capacitors, larger pull-ups). Best: release at 24.3 us and 0.98 V at tt; 0.632 V at ss and 0.754 V at ff after 100 us, without release (starter bench). At ss the plate pull-ups have only VIN of drive and the rail reaches 0.65 V rather than 2 VIN; at ff the ring runs at 5 to 6 MHz, the cell draws about 100 uA and the pin sags to 0.35 V. Released, it draws 150 nA from VOUT at ff against 100 nA budgeted.
 
+## Whole circuit
+
+The first whole-circuit sign-off run of the revised circuit (extracted pump core) gives 1.381 V and 47.2% at tt, 0.5 V, 10 uA, and misses most other rows. These are its failures, each still open.
+
+- **Reset state collapses at ss, 0.36 V.** The controller leaves reset in 2S. 2S at ss, 0.36 V delivers less than the 10 uA load and the output domain's own current (the array alone gives at most 9.45 uA there), so the output falls from 1.25 V to below 0.7 V in about 14 us. The phases stop near 0.7 V, before the 8-clock debounce has reached 3S, and the output decays to 0 V (whole bench, ss, 0.36 and 0.375 V, and 3S held at 0.36 V).
+- **ff collapses through its own clock.** At ff, 0.65 V the output settles at 0.860 V with the clock at 5.3 MHz and 76 uW drawn, against 2.86 MHz at most in the clock bench with the rail at 1.95 V. The ring's n-well is biased by leakage from VOUT; with VOUT low the n-well sits lower, the ring runs faster, the losses grow and VOUT falls further (whole bench, ff).
+- **Low inputs at tt stay low.** At tt, 0.36 and 0.375 V the output sits near 0.78 to 0.84 V with the clock at 1.17 MHz, and 3S held at 0.36 V gives 0.785 V with the clock at 0.57 MHz. At 0.475 V the output was still moving (93 mV of drift over the window) when the run ended (whole bench, tt).
+
 ## Decoupling and benches
 
 - **Varactor model diverged.** In the step bench at tt the kit's cap_var_lvt in cin stopped the run at 16.7 us with a log-cosh overflow inside the model's own charge expression, and "timestep too small". cin's accumulation capacitance is now a pfet with its gate on VIN over an n-well at vss (324 units of 50 x 10 um, 1.33 pF a unit at 0.36 V at tt), which runs through the same step (step bench, tt).
