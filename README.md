@@ -49,7 +49,8 @@ Every figure below comes from the sign-off run `signoff run signoff/yerlo.toml` 
 | phases_gap_slow, phases_margin_slow | 10 mismatch samples | above 0 ns | | gap 18.5 to 21.7 ns; margin -9.1 to 20.0 ns | | schematic | gap met, margin pending |
 | clock floors and ceilings | 4S, 3S at 0.36 V, 2S at 0.445 V at ss; 2S at 0.5 V at tt; anywhere at ff | 1.25, 1.0, 0.6 MHz at least; 1.2 and 3 MHz at most | 1.114 MHz | 1.404, 1.344, 1.444 MHz | 2.859 MHz | schematic | met |
 | clock_start | output rail at the first boost as it ramps from rest | 0.8 V at most | 0.563 V | 0.702 V | 0.408 V | schematic | met |
-| ovskip_trip, clock_gap | | | | | | | not judged in that run (no written reason) |
+| ovskip_trip | rising output at which the phases stop | 1.85 to 1.95 V | 1.930 V | 1.928 V | 1.928 V | schematic | met in `signoff sim signoff/yerlo.toml ovskip` of this revision; not judged in the clean-clone run (no written reason then) |
+| clock_gap | phase gap at 10 and 90% of the rail, every band | above 0 ns | 7.5 ns | 19.5 ns | 8.8 ns | schematic | figures of the clean-clone run's clock bench; not judged there (no written reason then) |
 
 PCE and input power count everything drawn from the VIN pin plus the controller's power. The controller's post-route estimate does not exist yet, so its budget of 0.5 uW stands in. `make sim` was not run on this revision.
 
