@@ -21,9 +21,9 @@ def edges(t, y, level, t0, t1):
 
 
 def boost_margin(t, phase, boost, t0, t1, high=HIGH, low=LOW):
-    """Shortest lead of the boost inside its phase over boost edges between t0 and t1.
+    """Shortest margin of the boost inside its phase over boost edges between t0 and t1.
 
-    The lead runs from the phase reaching high to the boost leaving low on the rise, and from the
+    The margin runs from the phase reaching high to the boost leaving low on the rise, and from the
     boost back at low to the phase leaving high on the fall. A boost edge outside its phase gives a
     negative margin. One inside its phase whose phase edge lies beyond the record is left out.
     """
