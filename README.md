@@ -21,7 +21,7 @@ The cells' gate drive comes from the output. A level shifter lifts the ring's cl
 
 <img src="doc/pump_cell_layout.png" alt="pump_cell layout" width="240" align="right">
 
-The drawn pump cell (right, 102 x 387 um, both 24 pF flying capacitors as mirrored arrays of MIM units) and the four switch and cell layouts are made by the Magic scripts in layout/. Its schematic is in doc/pump_cell_schematic.svg. The input detector (a res_xhigh_po divider and two hysteretic comparators against VREF = 0.30 V) and the SystemVerilog controller run from VOUT. The controller debounces the detector for 8 pump clocks, steps one configuration at a time, and is held in reset (two stages, strongest oscillator source path) while RST_N is low or while VOUT is too low for the switch drivers.
+The drawn pump cell (right, 102 x 387 um, both 24 pF flying capacitors as mirrored arrays of MIM units) and the three switches are drawn by the Magic scripts in layout/ Its schematic is in doc/pump_cell_schematic.svg. The input detector (a res_xhigh_po divider and two hysteretic comparators against VREF = 0.30 V) and the SystemVerilog controller run from VOUT. The controller debounces the detector for 8 pump clocks, steps one configuration at a time, and is held in reset (two stages, strongest oscillator source path) while RST_N is low or while VOUT is too low for the switch drivers.
 
 ## Results
 
