@@ -7,9 +7,13 @@ Yerlo whole circuit at one input voltage and load
 * a source step to vstep at tstep, none while vstep is 0
 .param vstep = 0
 .param tstep = 10u
+* 0 starts the controller in nstage once its reset is released, 1 leaves it to leave reset in 2S
+.param from_reset = 0
 .param nstage = 'config > 0 ? config : (vin < 0.38 ? 4 : (vin < 0.47 ? 3 : 2))'
 * drop across a cell at the load, about 36 kOhm a cell at 0.5 V
 .param drop = 'iload * nstage / 12 * 36k'
+.csparam nstage = {nstage}
+.csparam from_reset = {from_reset}
 
 .include $ROOT/circuits/yerlo.spice
 .include $ROOT/circuits/array.spice
@@ -112,6 +116,9 @@ rload load 0 {rload}
 
 .control
 set num_threads=1
+if from_reset = 0
+  echo $&nstage > controller_start.txt
+end
 save v(pin) i(vsense) v(vout) i(vload) v(xdut.ck)
 save v(xdut.run) v(xdut.lo1) v(xdut.lo2) v(xdut.bst1) v(xdut.skip) v(xdut.xarray.vg) v(xdut.split0) v(xdut.split1) v(xdut.split2) v(xdut.split3)
 save v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.xclock.vosc) v(xdut.phi1) v(xdut.phi2)

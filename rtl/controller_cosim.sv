@@ -25,4 +25,24 @@ module controller_cosim (
 
   assign dout = {sel, split};
 
+  // A bench that starts near its operating point names the configuration, in stages, in
+  // controller_start.txt. The state is set once the reset is released, as if the debounce had
+  // already chosen it; without the file the controller starts from reset as built.
+  initial begin : preset
+    integer file, found, stages;
+    file = $fopen("controller_start.txt", "r");
+    if (file != 0) begin
+      found = $fscanf(file, "%d", stages);
+      $fclose(file);
+      if (found != 1 || stages < 2 || stages > 4) $fatal(1, "controller_start.txt: no configuration of 2 to 4 stages");
+      @(posedge core.reset_n);
+      @(negedge din[0]);
+      core.config_now = 2'(stages - 2);
+      core.held_request = 2'(stages - 2);
+      core.last_request = 2'(stages - 2);
+      core.decided = 1'b1;
+      core.stable_count = 3'd0;
+    end
+  end
+
 endmodule

@@ -64,6 +64,11 @@ def test_whole_refuses_more_power_out_than_in():
         post("whole").figures(whole_record(iin=20e-6, iout=10e-6))
 
 
+def test_whole_refuses_power_flowing_back_into_the_source():
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        post("whole").figures(whole_record(iin=-1.4e-3))
+
+
 def test_whole_no_load_gives_no_pce():
     found = post("whole").figures(whole_record(iout=0.0))
     assert "pce_pct" not in found

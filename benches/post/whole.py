@@ -20,6 +20,9 @@ def figures(data):
     vout = measure.average(t, data["v(vout)"], start, stop)
     p_in = measure.average(t, data["vpin"] * data["iin"], start, stop)
     p_out = measure.average(t, data["v(vout)"] * data["iout"], start, stop)
+    # charge flowing back into the source is no input power, and no efficiency can be read from it
+    if p_in <= 0:
+        raise measure.MeasureError(f"input power {p_in * 1e6:.3g} uW is not positive: not settled")
     middle = (start + stop) / 2
     drift = measure.average(t, data["v(vout)"], middle, stop) - measure.average(t, data["v(vout)"], start, middle)
     result = {
