@@ -64,11 +64,20 @@ rload load 0 {rload}
 .param position11 = '10 - nstage * floor(10 / nstage) + 1'
 .param position12 = '11 - nstage * floor(11 / nstage) + 1'
 .param vstart = 'vin * (nstage + 1) - nstage * drop'
+* detector flags as the input asks, so that the comparators start decided
+.param low1 = 'vin < 0.38 ? 1 : 0'
+.param low2 = 'vin < 0.47 ? 1 : 0'
 .ic v(vout) = vstart
 + v(xdut.vbp) = 'vstart - 0.55' v(xdut.vbn) = 0.45 v(xdut.xarray.vg) = 'vin + min(vstart, 1.1)'
 + v(compensation) = '1k * ((nstage + 1) * iload + 10u)'
 + v(pin) = vin v(sense) = vin v(xdut.xstarter.tap) = 'vstart / 3' v(xdut.xstarter.rel) = vstart v(xdut.xstarter.relb) = 0
 + v(xdut.xdetector.tap_low) = '0.789 * vin' v(xdut.xdetector.tap_high) = '0.638 * vin'
++ v(xdut.lo1) = 'low1 * vstart' v(xdut.xdetector.xlow.out3) = '(1 - low1) * vstart'
++ v(xdut.xdetector.xlow.out2) = 'low1 * vstart' v(xdut.xdetector.xlow.o1) = 'low1 * 0.8'
++ v(xdut.xdetector.xlow.net4) = '(1 - low1) * 0.35' v(xdut.xdetector.xlow.d1) = 0.3 v(xdut.xdetector.xlow.net1) = 0.8
++ v(xdut.lo2) = 'low2 * vstart' v(xdut.xdetector.xhigh.out3) = '(1 - low2) * vstart'
++ v(xdut.xdetector.xhigh.out2) = 'low2 * vstart' v(xdut.xdetector.xhigh.o1) = 'low2 * 0.8'
++ v(xdut.xdetector.xhigh.net4) = '(1 - low2) * 0.35' v(xdut.xdetector.xhigh.d1) = 0.3 v(xdut.xdetector.xhigh.net1) = 0.8
 + v(xdut.xarray.n1) = 'vin * (position1 + 1) - position1 * drop'
 + v(xdut.xarray.o2) = 'vin * (position2 + 1) - position2 * drop'
 + v(xdut.xarray.o3) = 'vin * (position3 + 1) - position3 * drop'
