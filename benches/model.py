@@ -83,7 +83,7 @@ def write_sweep(rows, path):
 def sweep():
     """Block figures over the whole range, then the model's sweep at 10 uA and at no load."""
     folder = os.environ["SIGNOFF_DIR"]
-    figures = characterise.characterise(list(SWEEP_POINTS), folder, characterise.controller_energy())
+    figures = characterise.characterise(list(SWEEP_POINTS), folder, whole.controller_energy())
     with open(os.path.join(folder, "figures.json"), "w") as handle:
         json.dump(figures, handle, indent=1)
     corner = yerlo.Corner(figures)
@@ -96,7 +96,7 @@ def main():
     if os.environ.get("SIGNOFF_SWEEP") == "1":
         return sweep()
     folder = os.environ["SIGNOFF_DIR"]
-    figures = characterise.characterise([*FORCED, VCE_POINT], folder, characterise.controller_energy())
+    figures = characterise.characterise([*FORCED, VCE_POINT], folder, whole.controller_energy())
     with open(os.path.join(folder, "figures.json"), "w") as handle:
         json.dump(figures, handle, indent=1)
     corner = yerlo.Corner(figures)

@@ -6,13 +6,11 @@ pump cells driven at that frequency give the stage gain, resistance and energies
 output-domain blocks give their standing current.
 """
 import concurrent.futures
-import json
 import math
 import os
 import subprocess
 import sys
 
-import numpy as np
 
 sys.path.insert(0, "tools")
 import measure  # noqa: E402
@@ -215,23 +213,3 @@ def characterise(points, folder, controller_energy):
     current = measure.average(t, domain["i(vsense)"], t[-1] - 5e-6, t[-1])
     return {"flying_capacitance_f": capacitance, "domain_current_a": current,
             "controller_energy_j": controller_energy, "points": rows}
-
-
-def controller_energy(path=os.path.join("flow", "controller_energy.txt")):
-    """Energy a pump clock of the routed controller at 1.8 V, as the flow wrote it."""
-    try:
-        with open(path) as handle:
-            values = [line for line in handle if line.strip() and not line.startswith("#")]
-    except OSError as error:
-        raise measure.MeasureError(f"{path}: cannot read ({error.strerror})") from None
-    if len(values) != 1:
-        raise measure.MeasureError(f"{path}: expected one value")
-    return float(values[0]) * 1e-12
-
-
-if __name__ == "__main__":
-    folder = os.environ["SIGNOFF_DIR"]
-    pairs = [(float(vin), int(stages)) for vin, stages in (item.split(":") for item in sys.argv[1:])]
-    figures = characterise(pairs, folder, controller_energy())
-    with open(os.path.join(folder, "figures.json"), "w") as handle:
-        json.dump(figures, handle, indent=1)

@@ -28,8 +28,16 @@ def whole_record(vin=0.5, iin=30e-6, vout=1.45, iout=10e-6, frequency=1.0e6, rip
     }
 
 
+# an energy that gives the controller 0.5 uW at 1 MHz with the output at 1.45 V
+ENERGY = 0.5e-6 / 1e6 / (1.45 / 1.8) ** 2
+
+
+def whole_figures(record):
+    return post("whole").figures(record, energy=ENERGY)
+
+
 def test_whole_known_record():
-    found = post("whole").figures(whole_record())
+    found = whole_figures(whole_record())
     assert found["vout"] == pytest.approx(1.45, abs=1e-4)
     assert found["pin_uw"] == pytest.approx(15.5, rel=1e-3)
     assert found["pce_pct"] == pytest.approx(100 * 14.5 / 15.5, rel=1e-3)
@@ -53,24 +61,50 @@ def test_whole_peaks_pick_the_larger_gate_drive_in_either_order():
 
 
 def test_whole_pce_follows_input_current():
-    low = post("whole").figures(whole_record(iin=30e-6))["pce_pct"]
-    high = post("whole").figures(whole_record(iin=60e-6))["pce_pct"]
+    low = whole_figures(whole_record(iin=30e-6))["pce_pct"]
+    high = whole_figures(whole_record(iin=60e-6))["pce_pct"]
     assert high == pytest.approx(100 * 14.5 / 30.5, rel=1e-3)
     assert low > 1.9 * high
 
 
 def test_whole_refuses_more_power_out_than_in():
     with pytest.raises(measure.MeasureError, match="not settled"):
-        post("whole").figures(whole_record(iin=20e-6, iout=10e-6))
+        whole_figures(whole_record(iin=20e-6, iout=10e-6))
+
+
+def test_whole_controller_power_scales_with_clock_and_output_squared():
+    controller = post("whole").controller_power
+    assert controller(2e-12, 1e6, 1.8) == pytest.approx(2e-6)
+    assert controller(2e-12, 2e6, 1.8) == pytest.approx(4e-6)
+    assert controller(2e-12, 1e6, 0.9) == pytest.approx(0.5e-6)
+    assert whole_figures(whole_record(frequency=2e6))["controller_uw"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_whole_reads_the_flow_energy(tmp_path):
+    path = tmp_path / "energy.txt"
+    path.write_text("# written by benches/flow.sh\n2.5\n")
+    assert post("whole").controller_energy(str(path)) == pytest.approx(2.5e-12)
+
+
+def test_whole_refuses_a_missing_or_garbled_flow_energy(tmp_path):
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        post("whole").controller_energy(str(tmp_path / "none.txt"))
+    path = tmp_path / "energy.txt"
+    path.write_text("2.5\n3.1\n")
+    with pytest.raises(measure.MeasureError, match="one energy"):
+        post("whole").controller_energy(str(path))
+    path.write_text("-1\n")
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        post("whole").controller_energy(str(path))
 
 
 def test_whole_refuses_power_flowing_back_into_the_source():
     with pytest.raises(measure.MeasureError, match="not positive"):
-        post("whole").figures(whole_record(iin=-1.4e-3))
+        whole_figures(whole_record(iin=-1.4e-3))
 
 
 def test_whole_no_load_gives_no_pce():
-    found = post("whole").figures(whole_record(iout=0.0))
+    found = whole_figures(whole_record(iout=0.0))
     assert "pce_pct" not in found
     assert found["pin_uw"] == pytest.approx(15.5, rel=1e-3)
 

@@ -9,17 +9,41 @@ import measure  # noqa: E402
 # measured over the last whole clock periods of the run
 WINDOW = 8e-6
 
-# the controller's post-route power estimate; the plan's budget stands in until the flow gives its own
-CONTROLLER_ESTIMATE_W = 0.5e-6
+# the routed controller's energy a pump clock at 1.8 V, from the stock flow (benches/flow.sh)
+CONTROLLER_ENERGY = "flow/controller_energy.txt"
+CONTROLLER_VOLTS = 1.8
 
 
-def figures(data):
+def controller_energy(path=CONTROLLER_ENERGY):
+    try:
+        with open(path) as handle:
+            values = [line.strip() for line in handle if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise measure.MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        (value,) = values
+        energy = float(value) * 1e-12
+    except ValueError:
+        raise measure.MeasureError(f"{path}: expected one energy in pJ") from None
+    if not energy > 0:
+        raise measure.MeasureError(f"{path}: energy {value} pJ is not positive")
+    return energy
+
+
+def controller_power(energy, frequency, vout):
+    """The controller's estimate at the pump clock, its dynamic energy scaled to the output rail."""
+    return energy * frequency * (vout / CONTROLLER_VOLTS) ** 2
+
+
+def figures(data, energy=None):
     t = data["time"]
     vin = measure.average(t, data["vpin"], t[-1] - WINDOW, t[-1])
     start, stop = measure.whole_periods(t, data["ck"], vin / 2, t[-1] - WINDOW, t[-1])
     vout = measure.average(t, data["v(vout)"], start, stop)
     p_in = measure.average(t, data["vpin"] * data["iin"], start, stop)
     p_out = measure.average(t, data["v(vout)"] * data["iout"], start, stop)
+    frequency = measure.frequency(t, data["ck"], vin / 2, start, stop)
+    p_controller = controller_power(controller_energy() if energy is None else energy, frequency, vout)
     # charge flowing back into the source is no input power, and no efficiency can be read from it
     if p_in <= 0:
         raise measure.MeasureError(f"input power {p_in * 1e6:.3g} uW is not positive: not settled")
@@ -28,14 +52,15 @@ def figures(data):
     result = {
         "vout": vout,
         "vin_pin": vin,
-        "pin_uw": (p_in + CONTROLLER_ESTIMATE_W) * 1e6,
+        "pin_uw": (p_in + p_controller) * 1e6,
+        "controller_uw": p_controller * 1e6,
         "pout_uw": p_out * 1e6,
         "ripple_mv": measure.peak_to_peak(t, data["v(vout)"], start, stop) * 1e3,
-        "fclk_mhz": measure.frequency(t, data["ck"], vin / 2, start, stop) / 1e6,
+        "fclk_mhz": frequency / 1e6,
         "vout_drift_mv": drift * 1e3,
     }
     if p_out > 0:
-        pce = 100 * p_out / (p_in + CONTROLLER_ESTIMATE_W)
+        pce = 100 * p_out / (p_in + p_controller)
         # stored charge still leaving the circuit can push the ratio past 100%, which is no efficiency
         if pce > 100:
             raise measure.MeasureError(f"output power {p_out * 1e6:.3g} uW exceeds the input power: not settled")
