@@ -10,9 +10,10 @@ netlists := $(patsubst cells/%.sch,build/netlist/%.spice,$(cells))
 layouts := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))
 magicrc := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout layout-png rtl sim clock detector step pump_cell signoff unit rtl-test test pending clean
+.PHONY: all netlist layout layout-png rtl sim clock detector step pump_cell signoff unit rtl-test test pending clean \
+	flow logic model datasheet
 
-all: netlist layout rtl
+all: netlist layout rtl build/flow/controller_energy.txt
 
 netlist: $(netlists)
 
@@ -40,6 +41,30 @@ schematic-svg: cells/pump_cell.sch
 
 rtl:
 	bash tools/build_rtl.sh
+
+# controller through the stock OpenROAD flow; its energy a clock is committed as flow/controller_energy.txt
+flow build/flow/controller_energy.txt: rtl/controller.sv flow/config.mk flow/controller.sdc flow/report.tcl benches/flow.sh
+	SIGNOFF_DIR=build/flow/run bash benches/flow.sh build/flow/controller_energy.txt
+
+logic:
+	SIGNOFF_DIR=build/rtl/logic bash benches/logic.sh
+
+# the model's sweep at each corner, from its own block runs
+model: all
+	mkdir -p build/model
+	for corner in tt ss ff; do \
+	  $(SIGNOFF) sim signoff/yerlo.toml model --corner $$corner --at sweep=1 --out build/model/run_$$corner \
+	    > build/model/$$corner.log 2>&1 || { cat build/model/$$corner.log; exit 1; }; \
+	  folder=$$(dirname $$(find build/model/run_$$corner -name sweep_load.csv | head -1)); \
+	  test -n "$$folder" || { echo "model: no sweep at $$corner" >&2; exit 1; }; \
+	  cp $$folder/sweep_load.csv build/model/$${corner}_load.csv; \
+	  cp $$folder/sweep_noload.csv build/model/$${corner}_noload.csv; \
+	done
+	$(PYTHON) -c "import csv; rows = list(csv.DictReader(open('build/model/tt_load.csv'))); print('model, tt, 10 uA:'); [print(r['vin'], r['stages'], r['vout'], r['pce_pct']) for r in rows]"
+
+# needs a sign-off run (make signoff) and the model's sweeps (make model)
+datasheet:
+	$(PYTHON) tools/datasheet.py
 
 # whole circuit into 150 kOhm and 100 pF, from near its operating point
 # rows judged against this one run say little, so the target passes on printed figures alone
