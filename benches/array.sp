@@ -3,7 +3,8 @@ array: output and input power in one configuration, or delivered current into a 
 .param vin={vdd} config=2 iload=10u fclk=1.25e6 stepped=0
 .param tedge=5n tgap=10n tboost=40n tfall=10n
 .param tper={1/fclk} pw={tper/2-tgap-tedge} bw={pw-tboost-tfall}
-.param rcell=30k drop={iload*config/12*rcell}
+.csparam tstop={stepped ? 76u : 32u}
+.param rcell=30k vstart=0.7 drop={stepped ? (vin*(config+1)-vstart)/config : iload*config/12*rcell}
 
 * input source and controller lines at the rail
 vsrc src 0 {vin}
@@ -40,8 +41,9 @@ xarray vin vout phi1 phi2 bst1 bst2 split0 split1 split2 split3 run 0 array
 cload vout 0 100p
 iload vout 0 {iload*(1-stepped)}
 
-* stepped output: a source behind 10 Ohm, 0.75 to 1.05 V in 8 us steps
-vstep step 0 pwl(0 0.75 8u 0.75 8.05u 0.85 16u 0.85 16.05u 0.95 24u 0.95 24.05u 1.05 32u 1.05)
+* stepped output: a source behind 10 Ohm, 0.70 to 1.10 V in 50 mV steps, the first 12 us and the rest 8 us
+vstep step 0 pwl(0 0.70 12u 0.70 12.05u 0.75 20u 0.75 20.05u 0.80 28u 0.80 28.05u 0.85 36u 0.85 36.05u 0.90
++ 44u 0.90 44.05u 0.95 52u 0.95 52.05u 1.00 60u 1.00 60.05u 1.05 68u 1.05 68.05u 1.10 76u 1.10)
 rstep vout step {stepped ? 10 : 1e12}
 vflag flag 0 {stepped}
 vdemand demand 0 {iload*(1-stepped)*1e6}
@@ -59,7 +61,7 @@ vdemand demand 0 {iload*(1-stepped)*1e6}
 .param pos10={9-config*floor(9/config)+1}
 .param pos11={10-config*floor(10/config)+1}
 .param pos12={11-config*floor(11/config)+1}
-.ic v(vout)={stepped ? 0.75 : vin*(config+1)-config*drop}
+.ic v(vout)={vin*(config+1)-config*drop} v(xarray.vg)={vin+0.5}
 + v(xarray.n1)={vin*(pos1+1)-pos1*drop}
 + v(xarray.o2)={vin*(pos2+1)-pos2*drop}
 + v(xarray.o3)={vin*(pos3+1)-pos3*drop}
@@ -106,7 +108,7 @@ vdemand demand 0 {iload*(1-stepped)*1e6}
 .control
 set num_threads=1
 save v(vin) v(vout) i(vsrc) v(phi1) v(run) i(vstep) i(vline) v(flag) v(demand) v(xarray.vg) v(xarray.xcell1.bot1) v(xarray.xcell12.bot1) v(bst1) v(xarray.pua1) v(xarray.pub1) v(xarray.n1) v(xarray.o2)
-tran 2n 32u
+tran 2n $&tstop
 set wr_singlescale
 set wr_vecnames
 wrdata array.txt v(vin) v(vout) i(vsrc) v(phi1) v(run) i(vstep) i(vline) v(flag) v(demand) v(xarray.vg) v(xarray.xcell1.bot1) v(xarray.xcell12.bot1) v(bst1) v(xarray.pua1) v(xarray.pub1) v(xarray.n1) v(xarray.o2)

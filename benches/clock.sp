@@ -1,5 +1,7 @@
 * clock chain across every configuration band
 .param vdd=0.5 vout_rail=1.5
+* rail of the present pass; the control block lowers it for the later passes
+.param rail=vout_rail
 
 .include $ROOT/circuits/clockgen.spice
 
@@ -8,21 +10,22 @@ vsrc src 0 PWL(0u 0.36 20u 0.36 20.2u 0.38 32u 0.38 32.2u 0.395 44u 0.395 44.2u 
 + 72u 0.38 72.2u 0.4 84u 0.4 84.2u 0.42 96u 0.42 96.2u 0.44 108u 0.44 108.2u 0.46 120u 0.46 120.2u 0.48
 + 132u 0.48 132.2u 0.485 144u 0.485 144.2u 0.445 160u 0.445 160.2u 0.46 172u 0.46 172.2u 0.48 184u 0.48
 + 184.2u 0.5 196u 0.5 196.2u 0.52 208u 0.52 208.2u 0.54 220u 0.54 220.2u 0.56 232u 0.56 232.2u 0.58
-+ 244u 0.58 244.2u 0.6 256u 0.6 256.2u 0.62 268u 0.62 268.2u 0.64 280u 0.64 280.2u 0.65)
++ 244u 0.58 244.2u 0.6 256u 0.6 256.2u 0.62 268u 0.62 268.2u 0.64 280u 0.64 280.2u 0.65 304u 0.65)
 rsrc src vin 1k
 cpin vin 0 550p
 vclk vin vin_clk 0
 
 * output rail and reference; the chain's share of the rail is sensed at its pin
-vrail rail 0 {vout_rail}
+vrail rail 0 {rail}
 vout rail vout 0
 vrefs refs 0 0.3
 rref refs vref 10k
 
 * select lines on the output rail; each change makes the new path before it breaks the old
-vsel0 sel0 0 PWL(0u 0 144u 0 144.02u {vout_rail})
-vsel1 sel1 0 PWL(0u 0 44u 0 44.02u {vout_rail} 144.5u {vout_rail} 144.52u 0)
-vsel2 sel2 0 PWL(0u {vout_rail} 44.5u {vout_rail} 44.52u 0)
+* the last point holds the 4S path at 0.65 V, as the controller's reset does at any input
+vsel0 sel0 0 PWL(0u 0 144u 0 144.02u {rail} 292.5u {rail} 292.52u 0)
+vsel1 sel1 0 PWL(0u 0 44u 0 44.02u {rail} 144.5u {rail} 144.52u 0)
+vsel2 sel2 0 PWL(0u {rail} 44.5u {rail} 44.52u 0 292u 0 292.02u {rail})
 vskip skips 0 0
 rskip skips skip 10k
 
@@ -48,15 +51,33 @@ xc2 0 bst2 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.12 as=0.12 pd
 cw3 bst1 0 0.2p
 cw4 bst2 0 0.2p
 
+* gear, because trapezoidal steps of 2 ns ring across ff's sub-ns ck edges, and Newton then settles
+* noc's skip latch in its other state, which drops a phi1 cycle
+.option method=gear
+
 * start the ring from one forced node rather than from its balanced point
 .ic v(xclk.rob)=0
 
 .control
 set num_threads=1
 save v(src) v(vin) v(vout) v(sel0) v(sel1) v(sel2) v(ck) v(phi1) v(phi2) v(bst1) v(bst2) v(xclk.vosc) i(vclk) i(vout)
-tran 2n 292u
 set wr_singlescale
 set wr_vecnames
+tran 2n 304u
 wrdata clock.txt v(src) v(vin) v(vout) v(sel0) v(sel1) v(sel2) v(ck) v(phi1) v(phi2) v(bst1) v(bst2) v(xclk.vosc) i(vclk) i(vout)
+
+* the slow corner's own rail is 1.0 V, so its first pass serves again
+let first = v(vout)[0]
+if first > 1.05
+  alterparam rail=1.0
+  reset
+  tran 2n 304u
+end
+wrdata clock_1v0.txt v(src) v(vin) v(vout) v(sel0) v(sel1) v(sel2) v(ck) v(phi1) v(phi2) v(bst1) v(bst2) v(xclk.vosc) i(vclk) i(vout)
+
+alterparam rail=0.8
+reset
+tran 2n 304u
+wrdata clock_0v8.txt v(src) v(vin) v(vout) v(sel0) v(sel1) v(sel2) v(ck) v(phi1) v(phi2) v(bst1) v(bst2) v(xclk.vosc) i(vclk) i(vout)
 .endc
 .end

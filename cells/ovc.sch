@@ -257,7 +257,8 @@ L=2700
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-N 1460 -30 1460 70 {}
+N 1460 -30 1460 60 {}
+N 1460 60 1460 70 {}
 C {lab_pin.sym} 1440 100 0 1 {name=l27 sig_type=std_logic lab=vss}
 N 1460 130 1460 200 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=MH
@@ -280,6 +281,65 @@ N 1620 -30 1620 -140 {}
 N 1620 30 1620 200 {}
 C {lab_pin.sym} 1620 0 0 1 {name=l28 sig_type=std_logic lab=vref}
 T {MH is wide: it sinks 0.8 uA at ff from 0.2 V of gate} 1500 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 0 0 0 {name=MH4
+W=360
+L=0.35
+nf=36
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1720 -30 1720 -140 {}
+N 1680 0 1680 60 {}
+N 1680 60 1460 60 {}
+C {lab_pin.sym} 1720 0 0 1 {name=l35 sig_type=std_logic lab=vref}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 120 0 0 {name=MSH
+W=10
+L=0.35
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1720 30 1720 60 {}
+N 1720 60 1720 90 {}
+N 1720 150 1720 200 {}
+C {lab_pin.sym} 1680 120 0 0 {name=l36 sig_type=std_logic lab=sel2}
+C {lab_pin.sym} 1720 120 0 1 {name=l37 sig_type=std_logic lab=vss}
+T {MH4 joins the shunt while the 4S or 3S path is selected. The controller's reset holds the 4S path at any input,} 1500 410 0 0 0.2 0.2 {}
+T {so at ff, 0.65 V its feed gives about 3 uA, and 3S at ff with the n-well low needs it too; the 2S feed is weaker than its leakage} 1500 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1840 120 0 0 {name=MSH3
+W=10
+L=0.35
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1860 90 1860 60 {}
+N 1860 60 1720 60 {}
+N 1860 150 1860 200 {}
+N 1860 200 1800 200 {}
+C {lab_pin.sym} 1820 120 0 0 {name=l38 sig_type=std_logic lab=sel1}
+C {lab_pin.sym} 1860 120 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=CO model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 N 1800 -30 1800 -140 {}
 N 1800 30 1800 200 {}
@@ -289,7 +349,8 @@ C {lab_pin.sym} -380 -200 0 0 {name=l29 sig_type=std_logic lab=vout}
 N -380 200 1120 200 {}
 N 1120 200 1460 200 {}
 N 1460 200 1620 200 {}
-N 1620 200 1800 200 {}
+N 1620 200 1720 200 {}
+N 1720 200 1800 200 {}
 C {lab_pin.sym} -380 200 0 0 {name=l30 sig_type=std_logic lab=vss}
 N -180 -160 100 -160 {}
 N 100 -160 300 -160 {}
@@ -299,5 +360,6 @@ C {lab_pin.sym} 620 140 0 0 {name=l32 sig_type=std_logic lab=vss}
 N 1120 -140 1240 -140 {}
 N 1240 -140 1460 -140 {}
 N 1460 -140 1620 -140 {}
-N 1620 -140 1800 -140 {}
+N 1620 -140 1720 -140 {}
+N 1720 -140 1800 -140 {}
 C {lab_pin.sym} 1120 -140 0 0 {name=l33 sig_type=std_logic lab=vosc}

@@ -32,17 +32,26 @@ def loaded_record(slope=1e3, running=True, demand=10.0):
     }
 
 
-def stepped_record(currents=(12e-6, 9e-6, 6e-6, 1e-6), plates=(0.30, 0.34, 0.36, 0.36)):
-    t = np.arange(0, 32e-6 + 1e-9, 2e-9)
-    step = np.clip(((t - 1e-9) // 8e-6).astype(int), 0, 3)
+LEVELS = (0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00, 1.05, 1.10)
+
+
+def stepped_record(currents=(14e-6, 12e-6, 11e-6, 9e-6, 8e-6, 6e-6, 4e-6, 1e-6, 0.5e-6),
+                   plates=(0.28, 0.30, 0.32, 0.34, 0.35, 0.36, 0.36, 0.36, 0.36), back=0.0):
+    t = np.arange(0, 76e-6 + 1e-9, 2e-9)
+    step = np.clip(((t - 4e-6 - 1e-9) // 8e-6).astype(int), 0, 8)
     phase = t / 1e-6
     record = {
         "time": t,
-        "v(vout)": np.array([0.75, 0.85, 0.95, 1.05])[step],
+        "v(vin)": np.full_like(t, 0.36),
+        "v(vout)": np.array(LEVELS)[step],
         "i(vstep)": np.array(currents)[step] * (1 + 0.5 * np.sin(2 * np.pi * phase)),
         "v(flag)": np.ones_like(t),
-        "v(xarray.vg)": np.array([0.9, 1.0, 1.1, 1.2])[step],
+        "v(xarray.vg)": np.array(LEVELS)[step] + 0.2,
+        "v(run)": np.where(np.array(LEVELS)[step] > 0.72, np.array(LEVELS)[step], 0.0),
     }
+    if back:
+        window = pulse(phase, 0.5, 0.6, edge=1e-6)
+        record["i(vstep)"] = np.array(currents)[step] * (1 - window) - back * window
     for cell, drop in (("1", 0.0), ("12", 0.01)):
         record[f"v(xarray.xcell{cell}.bot1)"] = (np.array(plates)[step] - drop) * pulse(phase, 0.025, 0.475)
     return record
@@ -72,24 +81,55 @@ def test_no_load_gives_no_efficiency():
 
 def test_stepped_known_record():
     found = dict(post("array").figures(stepped_record()))
-    for tag, current in (("075", 12), ("085", 9), ("095", 6), ("105", 1)):
+    for tag, current in (("070", 14), ("075", 12), ("085", 9), ("095", 6), ("105", 1), ("110", 0.5)):
         assert found[f"iout_{tag}_ua"] == pytest.approx(current, rel=1e-3)
-    assert found["plate1_high_075_v"] == pytest.approx(0.30, abs=1e-6)
+    assert found["idraw_085_ua"] == pytest.approx(0.0, abs=1e-9)
+    assert found["plate1_high_070_v"] == pytest.approx(0.28, abs=1e-6)
     assert found["plate12_high_075_v"] == pytest.approx(0.29, abs=1e-6)
     assert found["plate1_high_105_v"] == pytest.approx(0.36, abs=1e-6)
-    assert found["vg_095_v"] == pytest.approx(1.1, rel=1e-9)
+    assert found["plate1_held_075_v"] == pytest.approx(0.30, abs=0.005)
+    assert found["plate12_held_075_v"] == pytest.approx(0.29, abs=0.005)
+    assert found["vg_095_v"] == pytest.approx(1.15, rel=1e-9)
+    assert found["run_070_v"] == pytest.approx(0.0, abs=1e-9)
+    assert found["run_075_v"] == pytest.approx(0.75, rel=1e-9)
 
 
 def test_stepped_keeps_each_step_apart():
-    found = dict(post("array").figures(stepped_record(currents=(1e-6, 6e-6, 9e-6, 12e-6))))
+    found = dict(post("array").figures(stepped_record(currents=tuple(reversed(
+        (14e-6, 12e-6, 11e-6, 9e-6, 8e-6, 6e-6, 4e-6, 1e-6, 0.5e-6))))))
+    assert found["iout_070_ua"] == pytest.approx(0.5, rel=1e-3)
     assert found["iout_075_ua"] == pytest.approx(1, rel=1e-3)
-    assert found["iout_105_ua"] == pytest.approx(12, rel=1e-3)
+    assert found["iout_110_ua"] == pytest.approx(14, rel=1e-3)
+
+
+def test_stepped_drawn_current_is_counted_apart():
+    found = dict(post("array").figures(stepped_record(back=20e-6)))
+    # 20 uA drawn for a tenth of each period
+    assert found["idraw_085_ua"] == pytest.approx(2.0, rel=0.02)
+    assert found["iout_085_ua"] == pytest.approx(0.9 * 9 - 2.0, rel=0.02)
+
+
+def test_stepped_held_level_follows_a_sagging_plate():
+    record = stepped_record()
+    phase = record["time"] / 1e-6 % 1.0
+    sag = np.where(phase < 0.5, 0.1 * phase, 0.0)
+    record["v(xarray.xcell1.bot1)"] = record["v(xarray.xcell1.bot1)"] - sag * (record["v(xarray.xcell1.bot1)"] > 0.1)
+    found = dict(post("array").figures(record))
+    assert found["plate1_high_075_v"] == pytest.approx(0.30, abs=0.005)
+    assert found["plate1_held_075_v"] == pytest.approx(0.30 - 0.025, abs=0.005)
+
+
+def test_stepped_refuses_a_plate_that_never_rises():
+    record = stepped_record()
+    record["v(xarray.xcell12.bot1)"] = np.zeros_like(record["time"])
+    with pytest.raises(measure.MeasureError, match="never rises"):
+        dict(post("array").figures(record))
 
 
 def test_stepped_refuses_an_output_off_its_step():
     record = stepped_record()
     record["v(vout)"] = record["v(vout)"] + 0.05
-    with pytest.raises(measure.MeasureError, match="not held at 0.75 V"):
+    with pytest.raises(measure.MeasureError, match="not held at 0.7 V"):
         dict(post("array").figures(record))
 
 

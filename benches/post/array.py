@@ -6,25 +6,45 @@ import numpy as np
 sys.path.insert(0, "tools")
 import measure  # noqa: E402
 
-STEPS = (0.75, 0.85, 0.95, 1.05)
+STEPS = (0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00, 1.05, 1.10)
+FIRST_STEP = 12e-6
 STEP_TIME = 8e-6
 
 
+def held_level(t, plate, half, t0, t1):
+    """Time average of a plate while it is above half the input, the level it holds while transferring."""
+    high = (plate > half).astype(float)
+    width = measure.integral(t, high, t0, t1)
+    if not width > 0:
+        raise measure.MeasureError("a plate never rises above half the input")
+    return measure.integral(t, plate * high, t0, t1) / width
+
+
 def stepped(data):
-    """Delivered current and plate high level over the last 2 us of each output step."""
+    """Delivered current, current drawn from the output, plate high level, vg and run over the last 2 us of each step.
+
+    The current drawn from the output flows at the phase edges, into the cells' boost logic and through any
+    switch still conducting backwards, and is already netted out of the delivered current.
+    """
     t = data["time"]
     for number, level in enumerate(STEPS):
-        t1 = (number + 1) * STEP_TIME
+        t1 = FIRST_STEP + number * STEP_TIME
         t0 = t1 - 2e-6
         held = measure.average(t, data["v(vout)"], t0, t1)
         if abs(held - level) > 0.02:
             raise measure.MeasureError(f"output at {held:.3f} V, not held at {level} V")
         tag = f"{round(level * 100):03d}"
-        yield f"iout_{tag}_ua", measure.average(t, data["i(vstep)"], t0, t1) * 1e6
+        current = data["i(vstep)"]
+        yield f"iout_{tag}_ua", measure.average(t, current, t0, t1) * 1e6
+        yield f"idraw_{tag}_ua", -measure.average(t, np.minimum(current, 0), t0, t1) * 1e6
         inside = (t >= t0) & (t <= t1)
+        half = measure.average(t, data["v(vin)"], t0, t1) / 2
         for cell in ("1", "12"):
-            yield f"plate{cell}_high_{tag}_v", float(np.max(data[f"v(xarray.xcell{cell}.bot1)"][inside]))
+            plate = data[f"v(xarray.xcell{cell}.bot1)"]
+            yield f"plate{cell}_high_{tag}_v", float(np.max(plate[inside]))
+            yield f"plate{cell}_held_{tag}_v", held_level(t, plate, half, t0, t1)
         yield f"vg_{tag}_v", measure.average(t, data["v(xarray.vg)"], t0, t1)
+        yield f"run_{tag}_v", measure.average(t, data["v(run)"], t0, t1)
 
 
 def loaded(data):
