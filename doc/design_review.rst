@@ -24,7 +24,7 @@ Findings R1 to R19 come from the review of the plan before design work, R20 to R
      - Reset gives 2S, which delivers about 0.9 V at 0.36 V and 10 uA, so a detector needing 0.95 V never lets the controller leave 2S.
      - Detector, switch drivers, level shifter, noc and controller work from VOUT = 0.8 V at ss, 0 C; the boosted cell and VG make 2S stronger at low VOUT.
      - whole circuit at ss, 0 C, 0.36 V, 10 uA from reset
-     - Miss. The whole bench at ss, 0.36 V starts from reset in the sign-off run: 2S there delivers less than the load and the output domain, the output decays below 0.7 V before the debounce reaches 3S, and the clock stops (function_corners in signoff/pending). The array alone in 2S at ss, 0.36 V delivers at most 9.45 uA (array bench).
+     - Miss. The whole bench at ss, 0.36 V starts from reset in the sign-off run: 2S there delivers less than the load and the output domain, the output decays below 0.7 V before the debounce reaches 3S, and the clock stops (function_corners in signoff/pending). The array alone in 2S at ss, 0.36 V delivers at most 9.45 uA (array bench). Third pass: with the pump cell resized on its schematic (switch nfet 2 um, boost capacitors of 11 units, off-level capacitor of 7 units, pull-up 4 um) and vgrail and runen resized, the whole circuit at ss, 0.36 V no longer collapses and settles at 0.890 V in 4S after 80 us (development run, pump cell as schematic); the drawn cell was not redrawn, so the sign-off run still uses the old cell (doc/failures.md, 'Drive at low output').
    * - R3
      - major
      - Asking for the 2S source path in reset starves the ring while the 2S path's nfet lacks gate drive.
@@ -36,7 +36,7 @@ Findings R1 to R19 come from the review of the plan before design work, R20 to R
      - FORCE_MODE could select 4S at 0.65 V and put 2.6 V on 1.8 V devices.
      - A forced request is granted only with at most as many stages as the detector asks for.
      - controller directed test (force 4S with both flags low gives 2S)
-     - Met. The directed Icarus test (tests/rtl) passes, with 0 failures.
+     - Met. The directed Icarus test (tests/rtl) passes, with 0 failures. The logic bench also compares every clock with a reference model over twelve random sequences that include force requests (row logic_bench).
    * - R5
      - major
      - At ss, the boundary-9 link and boundary-8 input switch have little or no overdrive with grounded p-wells and an n-well on VOUT.
@@ -90,7 +90,7 @@ Findings R1 to R19 come from the review of the plan before design work, R20 to R
      - The controller runs from 0.8 to 1.95 V, below every sky130_fd_sc_hd library.
      - The lowest supply is stated, and the kit flop is to be shown working at 0.8 V at ss, 0 C.
      - transistor bench of the kit flop at 0.8 V, ss, 0 C
-     - Not run; listed in signoff/pending (controller_at_0v8).
+     - Not run; listed in signoff/pending (controller_at_0v8). The controller now goes through the stock flow with no negative slack at ss_n40C_1v28 and ff_n40C_1v95 (flow bench); the transistor run at 0.8 V is still not built.
    * - R14
      - note
      - The plan gave the wrong reason for the hysteresis.
@@ -102,7 +102,7 @@ Findings R1 to R19 come from the review of the plan before design work, R20 to R
      - A boosted cell with small switches cannot start the pump at ss, 0 C from a 0.45 V source.
      - A separate starter (own ring, gate rail, two pump stages) lifts VOUT; it releases near 0.98 V and re-arms 0.2 V lower.
      - step bench at ss, VOUT and starter current 10 us after the step; starter released current at ff
-     - Miss. The starter releases at tt (24.3 us) but stalls near 0.63 V at ss and 0.75 V at ff (starter bench, two designs in doc/failures.md); released it draws 150 nA from VOUT at ff (starter_idle bench).
+     - Miss. The starter releases at tt (24.3 us) but stalls near 0.63 V at ss and 0.75 V at ff (starter bench, two designs in doc/failures.md); released it draws 150 nA from VOUT at ff (starter_idle bench). Third design: releases at tt (20.8 us) and ff (37.2 us) on the starter bench, not at ss (0.843 V after 100 us); released it draws 87.5 nA from VOUT at ff (doc/failures.md).
    * - R16
      - blocker
      - Boost phases level-shifted from the VIN-domain phases trail the pump edges by 250 ns at ss.
@@ -132,7 +132,7 @@ Findings R1 to R19 come from the review of the plan before design work, R20 to R
      - The ring on vosc also drives a level shifter, so at ss it gives 0.6 to 0.8 MHz, and a ring sped up everywhere puts ff near 12 MHz.
      - ovc tracks process (vosc 0.1 to 0.17 V lower at ff than at ss), and the ring has three stages on a fixed p-well bias.
      - clock bench at both ends of each band at ss, tt and ff
-     - Met in the chain's development runs: band bottoms at ss 1.40, 1.34 and 1.44 MHz (4S, 3S, 2S), tt 2S at 0.5 V 1.114 MHz, ff highest 2.86 MHz; the sign-off run judges the clock rows.
+     - Met in the chain's development runs: band bottoms at ss 1.40, 1.34 and 1.44 MHz (4S, 3S, 2S), tt 2S at 0.5 V 1.114 MHz, ff highest 2.86 MHz; the sign-off run judges the clock rows. Third pass: the reset state at ff (4S source path at 0.65 V) ran at 5.2 to 11.9 MHz as the rail fell; a switched second shunt in ovc holds it at 2.68 MHz at most, and the whole circuit at ff, 0.65 V rose from 0.860 to 1.012 V (development run). With the rail at 0.8 V the ss floors are about half, because the level shifter passes every second ring cycle.
    * - R21
      - blocker
      - Pull-ups and sw_in gated from VOUT have only VOUT - VIN of drive, so the plates clip in reset at ss.

@@ -52,7 +52,7 @@ Every figure below comes from the sign-off run `signoff run signoff/yerlo.toml` 
 | ovskip_trip | rising output at which the phases stop | 1.85 to 1.95 V | 1.930 V | 1.928 V | 1.928 V | schematic | met in `signoff sim signoff/yerlo.toml ovskip` of this revision; not judged in the clean-clone run (no written reason then) |
 | clock_gap | phase gap at 10 and 90% of the rail, every band | above 0 ns | 7.5 ns | 19.5 ns | 8.8 ns | schematic | figures of the clean-clone run's clock bench; not judged there (no written reason then) |
 
-PCE and input power count everything drawn from the VIN pin plus the controller's power. The controller's post-route estimate does not exist yet, so its budget of 0.5 uW stands in. `make sim` was not run on this revision.
+PCE and input power count everything drawn from the VIN pin plus the controller's power, its post-route energy a pump clock from the stock flow (flow/controller_energy.txt, 2.67 pJ at tt and 1.8 V) scaled to the run's clock and output rail. `make sim` was not run on this revision.
 
 | block figure | tt | ss | ff | run |
 |---|---|---|---|---|
@@ -75,11 +75,24 @@ PCE and input power count everything drawn from the VIN pin plus the controller'
 | `make sim` | the whole circuit at tt and 0.50 V into 150 kOhm and 100 pF, from near its operating point; prints output voltage, PCE at the input pins, ripple and clock frequency. `make sim CORNER=ss VIN=0.40` runs another corner and input. |
 | `make test` | what CI runs: builds the netlists, the layouts and the co-simulated controller, runs the project's own tests, runs `signoff run signoff/array.toml` and `signoff run signoff/yerlo.toml` whole, and prints signoff/pending |
 
+| `make model` | the error-budget model at tt, ss and ff: block runs at each corner give its parameters, and it writes the input sweep from 0.36 to 0.65 V in 10 mV steps, at 10 uA and at no load, into build/model |
+| `make datasheet` | writes doc/datasheet.md and its plots from the last sign-off run (`make signoff`) and the model's sweeps |
+| `make flow` | the controller through the kit's stock OpenROAD flow (sky130hd, slow and fast libraries, 5% derate), its slacks, and its energy a clock into build/flow/controller_energy.txt |
+| `make logic` | the controller against its reference model with random sequences from fixed seeds, the directed test and the reset test, in Icarus |
+
 `make clock`, `make detector`, `make step` and `make pump_cell` run one block bench at `CORNER` (default tt). `make layout` writes the drawn cells' GDS into build/gds, `make layout-png` renders doc/pump_cell_layout.png from it, and `make schematic-svg` writes doc/pump_cell_schematic.svg.
+
+## Model, logic and flow
+
+The model (model/yerlo.py) gives each configuration's output as its open-circuit level VIN (1 + N a) less the output current times the output resistance, the slow-switching limit N / (2 f C P) and the fast-switching part of the cells added in quadrature. The output current counts the load, the cells' gate charge, the clock chain and the other output-domain blocks. Input power counts N + 1 charges a transfer, the bottom plates and drivers, the clock's input side and the controller. Its parameters come from block runs at the same corner (model/characterise.py): the clock chain with its line loads for the frequency and currents, pump cells driven at that frequency for the stage gain, resistance and energies, the flying capacitor's value by an AC run of it as drawn, and the output-domain blocks' standing current. The model bench compares it with the whole circuit, each configuration forced at its own input (4S at 0.37 V, 3S at 0.42 V, 2S at 0.55 V, 10 uA), and prints model.vout_error_pct and model.vce_040_pct.
+
+The controller's bench (benches/logic.sh) runs the RTL against a reference model written from its behaviour (tests/rtl/controller_model.sv), clock by clock, through directed sequences and twelve random sequences of lo1, lo2, force and reset from fixed seeds, and a reset test that counts unknown outputs once reset is asserted. The flow bench (benches/flow.sh) runs the stock OpenROAD flow on sky130hd with the slow (ss, -40 C, 1.28 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate at a 300 ns clock, and reads the router's violations and each corner's setup and hold slack with one library loaded at a time.
+
+Planted faults, each a patch in tests/faults applied by the sign-off to a copy of the project: the force rule inverted (caught by logic_bench), the pump cell's nfet boost capacitors drawn at two units where the schematic has six (caught by cell_ron_slow, and it moves the model's fast-switching resistance), and a missing via on the pump cell's input (caught by LVS in signoff/array.toml). The second circuit fault is not planted yet (signoff/pending).
 
 ## Tools
 
-The project needs ngspice (with XSPICE d_cosim and the Icarus shim), xschem, Magic, Netgen, KLayout, Icarus Verilog, the SKY130 PDK under `PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`. `signoff` is the project's sign-off command. It runs the benches at the corners of the locked limits and judges every row; for the drawn core it also runs DRC (Magic and the kit's KLayout deck), LVS and extraction. Only `SIGNOFF PASS`, its last line, is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every row not yet met and every part not yet built, with its reason.
+The project needs ngspice (with XSPICE d_cosim and the Icarus shim), xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with Yosys and OpenROAD-flow-scripts under `FLOW_HOME`, the SKY130 PDK under `PDK_ROOT`, Python 3 with numpy and pytest (matplotlib for `make datasheet`), and `signoff`. `signoff` is the project's sign-off command. It runs the benches at the corners of the locked limits and judges every row; for the drawn core it also runs DRC (Magic and the kit's KLayout deck), LVS and extraction. Only `SIGNOFF PASS`, its last line, is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every row not yet met and every part not yet built, with its reason.
 
 ## Files
 
@@ -89,8 +102,10 @@ The project needs ngspice (with XSPICE d_cosim and the Icarus shim), xschem, Mag
 | circuits | assemblies as SPICE subcircuits (array, clockgen, detector, controller, yerlo) |
 | layout | Magic scripts of the drawn cells (pump_cell, sw_link, sw_out, sw_in) |
 | rtl | controller and its d_cosim wrapper |
+| model | the error-budget model and its block characterisation |
+| flow | the controller's flow configuration, constraints, slack and power report, and its committed energy a clock |
 | benches | ngspice decks and the post scripts that compute their figures |
 | signoff | sign-off configurations, locked limits, pending list |
 | tools | netlisting, controller build, measurement functions, layout picture, test driver |
-| tests | unit tests of the measurement code, controller testbench, test inputs |
+| tests | unit tests of the measurement code and the model, controller testbenches and reference model, planted faults, test inputs |
 | doc | design review findings, design failures, corner crossings, pump cell layout and schematic |

@@ -99,3 +99,41 @@ The first whole-circuit sign-off run of the revised circuit (extracted pump core
 
 - **Whole-circuit runs started at 0 V.** With `uic`, an initial condition on VOUT alone did not hold, because the load capacitor sat behind the current-sense source. The load capacitor is now on VOUT, and every stage node, flying capacitor, tap filter and the source's compensation filter starts near its operating point (whole bench, tt).
 - **Start-up flags of the detector.** With the tap filters starting at 0 V, the detector asked for 4S at first and the controller left 2S at 0.5 V. The taps now start at their operating point (whole bench, tt).
+
+## Third pass on the corners
+
+Each item below is one recorded attempt on the rows named; the runs are development runs through `signoff sim` unless a sign-off run is named.
+
+### Clock chain at the fast corner (rows function_corners, vout_range, clock_ceiling_fast)
+
+- **Cause of the ff collapse.** In the whole circuit at ff, 0.65 V, run fell while VOUT was still 1.2 to 1.6 V, the controller went back to reset, and reset selects the 4S source path. On that path at 0.65 V the ring ran at 5.2, 7.0, 8.5, 10.3 and 11.9 MHz with the rail at 1.95, 1.6, 1.3, 1.0 and 0.8 V, because ovc's shunt (MH, 40 um) cannot pull its gate above vosc. 3S at ff also reached 3.53 MHz with the rail at 1.0 V.
+- **Fix.** A second shunt MH4 (lvt, 360 um) in parallel with MH, switched in by sel2 and sel1 only (MSH, MSH3), because in 2S its leakage at ff would beat the 2S feed. The whole circuit at ff, 0.65 V now gives 1.012 V at 2.73 MHz and 44 uW (was 0.860 V, 5.3 MHz, 76 uW); the clock bench, now run with the rail at the corner's level, 1.0 V and 0.8 V, gives at most 2.68 MHz at ff.
+- **Rejected.** MQ's source on vin (the loop latched with vosc at 0 V); RA, MPL and MQ all on vin (MQ's leakage at ff held the shunt on, vosc 0 to 160 mV); MH at 160 um (reset state still 5.2 MHz at a 1.0 V rail); MH at 400 um always on (vosc below 100 mV in 2S at ff, phi1 stopped); RA at 4000 um (vosc 2 mV lower, 3S at 1.0 V still 3.40 MHz).
+- **Missed phi1 cycles at ff were the integrator.** With 2 ns trapezoidal steps across sub-nanosecond ck edges at ff, ck overshot to 2.10 V and noc's skip latch flipped within one step while skip stayed low. Gear integration dropped none of the cycles that trapezoidal dropped on the same 40 us deck; the clock bench now uses gear. The whole-circuit benches still use trapezoidal steps; whether they lose cycles the same way was not run.
+- **Open.** With the rail at 0.8 V the ss floors are about half (0.68, 0.55 and 0.67 MHz), because the level shifter passes only every second ring cycle there; the same short ck high time loses a boost in mismatch sample 6 at ss (phases_margin_slow). In 2S at 0.5 V with the rail at 1.0 V the tt clock is 1.29 MHz. The chain's output-rail current was not worked on (2.47 uA at tt, 8.71 uA at ff).
+
+### Drive at low output (rows function_corners, vout_range, vout_held_3s)
+
+- **Cause.** Every gate drive in the boosted cell scales with VOUT. In 4S at ss, 0.36 V with VOUT at 0.70 V the pull-up loses 60 to 100 mV (plates at 0.26 to 0.30 V against 0.36 V), the output pfet about 50 mV, the plate pull-down 20 to 35 mV and the switch nfet about 20 mV; VG sits at 0.96 V against 1.06 V. At tt the array bench's run stayed low at 0.70 V of VOUT (it rose at 0.768 V).
+- **Attempts (array bench at ss, 0.36 V, 4S, delivered current at VOUT 0.70 V; 12.5 uA wanted).** Committed design 3.95 uA. pfet off level at VOUT/8 (CD 3 to 7 units): ss resistance 31.7 kOhm at 0.85 V, reverse current at ff 85 nA, kept. VG capacitors doubled: 6.2 uA. pfet 6 um with CP 18 units: rejected on energy (+19%). Off level VOUT/16 (CD 15): 6.6 uA, reverse current at ff about 111 nA, rejected. Switch nfet 2 um with CN 11 units: 7.4 uA. Doubler pfets 4 um at L = 0.5 um: 8.4 uA. Pull-up 4 um: 9.1 uA. VG capacitors tripled, MX 6 um: 9.8 uA. pfet 4.5 um, CP 15, pull-up 6 um: 10.6 uA, not adopted (ff reverse current and energy not run). runen's MPC at L = 20, 5, 2 and 1 um: run rises at 0.77, 0.65, 0.58 and 0.53 V at tt.
+- **Result on schematics.** With pump_cell at MN 2 um, CN 11 units, CD 7 units and MU 4 um (nf 2), vgrail's capacitors tripled and runen's MPC at L = 2 um, 2S at 0.36 V delivers 18.8 uA at 0.75 V at ss and 4S 9.2 uA at 0.70 V; the whole circuit with the pump cell as schematic gives 1.225 V, still rising, at tt, 0.36 V, and 0.890 V in 4S at ss, 0.36 V after 80 us (it no longer collapses). The cell's energy rises to 0.213 pJ on the schematic (from 0.172) and its reverse current at ff to 97 nA.
+- **Not taken.** These sizes change the drawn pump cell, which was not redrawn in this pass, and with the old drawn cell the new vgrail and runen change nothing (ss still decays to 0 V, tt 0.806 V), so the three schematics stay as they were. Redrawing the cell to these sizes is the next step; 4S at ss still stays short of 12.5 uA at 0.70 V, because every switch sits in weak inversion at 0.55 to 0.7 V of drive at 0 C. A gate drive above VOUT, or the clock at its 1.25 MHz floor in the whole circuit at ss (it runs at 0.72 MHz there), would close it.
+
+### Starter, third design (rows step_settle, start_from_rest_slow)
+
+- **Changes.** Each stage-2 native has its own inverter, so its gate swings from 0 to its own phase's stage-1 node (it conducted backwards between transfers when gated from that node); the transfer pfets are driven by inverters fed from the other phase's top node, so their off level sits above their outputs at ff; pump core 1.5 times larger (107 x 107 um flying capacitors) with the gate-rail doubler at 80 x 80 um; isolation pfets stacked at L = 1 um.
+- **Result.** Starter bench: release at 20.8 us and 1.013 V at tt, 37.2 us and 0.879 V at ff, none at ss (0.843 V after 100 us, was 0.630 V); released it draws 87.5 nA from VOUT at ff. Step bench: tt releases at 34.7 us at 0.952 V and settles at 0.963 V, ss settles at 0.989 V without a release (the array joins once run rises), ff settles at 0.739 V with the pin sagging to 0.33 V under 117 uA. At ss, 0.36 V into a 100 kOhm stand-in for 10 uA it reaches 0.168 V after 100 us.
+- **Rejected.** Ring fed through 150 to 500 kOhm (ff phase chain stuck, 0.24 to 0.30 V); RC-delay ring (ss 0.52 to 0.68 V, ff still 67 to 116 uA); well-bias resistor of 4 to 17 MOhm (ring still 4.7 MHz at ff); ring pfets on a forward-biased n-well (ring stopped at ff); smaller ring capacitors (ff 0.40 V at 8.5 MHz); nfet pull-ups gated by the other phase (0.51 V at ss); pull-ups three times wider (gate rail collapsed, 0.07 V at ss); gate rail as the higher of the doubler rail and VOUT (0.47 and 0.51 V at ss and ff); transfer pfets cross-coupled on the top nodes (ff released, ss 0.23 V); core doubled (ss 0.83 V, ff 0.49 to 0.76 V from pin sag).
+- **Open.** At ss a two-stage pump of 15 pF at 1 MHz tops out near 0.8 V into this load even with ideal switches, and doubling f C makes ff worse through the pin.
+
+### Whole bench start
+
+- **Detector flags at start.** The comparators' inner nodes started at 0 V, so lo1 and lo2 read high for about 7 us at tt, 0.5 V, and the controller stepped to 3S and back, which took about 15 us to settle. The bench now starts the comparators decided as the input asks, and the controller in the configuration the detector picks once its reset is released (tests/rtl and the controller's co-simulation wrapper). Settling at tt, 0.5 V then takes about 10 us. The compensation filter of the source still starts at the rows' nominal input current, so the pin overshoots by about 30 mV for the first 2 us at 0.36 V.
+
+### Controller power
+
+- The routed controller takes 2.67 pJ a pump clock at tt, 1.8 V (flow bench), about 1.7 uW at tt, 0.5 V once scaled to the clock and the output rail, against the 0.5 uW the plan budgeted. The clock tree and the flops' own clock pins are about 95% of it.
+
+### Model
+
+- During development the chain's output and input currents were read with the wrong sign, which raised the model's output by 0.1 to 0.3 V; the characterisation now takes a source's current as positive into the block.
