@@ -25,30 +25,32 @@ The drawn pump cell (right, 102 x 387 um, both 24 pF flying capacitors as mirror
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/yerlo.toml` made by `.ci/run` in a clean clone of commit 24a73f9, whose circuits and benches this revision keeps unchanged apart from two rows' written reasons (its verdict was SIGNOFF FAIL, because the pending list of that commit missed the two held-state rows and two rows lacked a reason; both are mended here). In every whole-circuit run the drawn core (pump_cell, sw_link, sw_out, sw_in) is its capacitance extraction and every other block its schematic ("extracted core"); block rows say which netlist they ran. The corners are tt at 27 C with a 0.50 V input, ss at 0 C with 0.36 V and low R and C, and ff at 70 C with 0.65 V and high R and C. signoff/pending gives the reason for every row that is not met. The drawn core's own configuration, `signoff run signoff/array.toml`, gave SIGNOFF PASS in the same clean clone: DRC (Magic and KLayout), LVS and extraction on all four cells, and 16.9 kOhm for the drawn cell's output resistance at tt (at most 33).
+The whole-circuit figures below come from the sign-off run `signoff run signoff/yerlo.toml` made by `.ci/run` in a clean clone of commit 00ece04 (third pass: ovc's switched shunt, the third starter, the controller's routed power, the model, logic and flow benches). Rows marked 'earlier run' were not finished in that run when this table was written and keep the figures of the clean-clone run of commit 24a73f9, whose blocks they share unless the row says otherwise. In every whole-circuit run the drawn core (pump_cell, sw_link, sw_out, sw_in) is its capacitance extraction and every other block its schematic ("extracted core"). The corners are tt at 27 C with a 0.50 V input, ss at 0 C with 0.36 V and low R and C, and ff at 70 C with 0.65 V and high R and C. signoff/pending gives the reason for every row that is not met. `signoff run signoff/array.toml` gave SIGNOFF PASS in the same clean clone of 00ece04: DRC (Magic and KLayout), LVS and extraction on all four cells, 16.9 kOhm for the drawn cell at tt (at most 33), and its planted layout fault caught by LVS.
 
 | row | condition | limit | tt | ss | ff | netlist | status |
 |---|---|---|---|---|---|---|---|
-| function_typical | whole circuit, 10 uA | 1.0 to 1.95 V | 1.381 V | | | extracted core | met |
-| function_corners | 10 uA at each corner's input | 1.0 to 1.95 V | 1.381 V | no clock left | 0.860 V | extracted core | pending |
-| vout_range | 10 uA at 0.36, 0.375, 0.465, 0.475, 0.65 V | 1.0 to 1.95 V | 0.784, 0.835, 1.600, 0.904, 1.809 V | no clock, no clock, 0.957, 1.048, 1.786 V | 0.770, 0.837, 0.825, 0.877, 0.860 V | extracted core | pending |
-| vout_held_3s | 3S forced at 0.36 V, 10 uA | 1.0 to 1.95 V | 0.785 V | no clock left | 0.770 V | extracted core | pending |
-| vout_held_2s | 2S forced at 0.445 V, 10 uA | 1.0 to 1.95 V | 1.197 V | 1.039 V | 0.821 V | extracted core | pending (ff) |
-| pce_extracted | 0.5 V, 10 uA | 40% at least | 47.2% | | | extracted core | met |
-| pce_corners | 0.5 V, 10 uA | 25% at least | 47.2% | 31.8% | 26.9% | extracted core | met |
-| clock_ratio | highest over lowest clock over every band | 4 at most | 1.97 | 1.61 | 3.03 | schematic | met |
-| threshold_low | rising, 30 mismatch samples | 0.365 to 0.395 V | 0.375 to 0.388 V | 0.375 to 0.388 V | 0.375 to 0.387 V | schematic | met |
-| threshold_high | rising, 30 mismatch samples | 0.455 to 0.485 V | 0.461 to 0.476 V | 0.461 to 0.476 V | 0.461 to 0.476 V | schematic | met |
-| step_settle | 0.45 V source step from rest and reset, 150 kOhm | 50 us at most | settles at 0.970 V | starter never releases | starter never releases | extracted core | pending |
-| noload_power | 0.5 V, no load, with the controller's estimate | 8 uW at most | 14.8 uW | | | extracted core | pending |
-| model_agreement, logic_*, flow_* | | | not built | | | | pending |
-| pce_stretch | 0.5 V, 10 uA | 50% at least | 47.2% | | | extracted core | stretch, missed |
-| cell_ron_slow | pump cell, 0.36 V, output at 1.0 V | 37 kOhm at most | | 30.1 kOhm | | extracted | met |
-| cell_reverse_fast | pump cell, 0.5 V, 1 MHz, pumping | 100 nA at most | | | 24.8 nA | extracted | met |
-| cell_energy_typical | pump cell, no load, a period | 0.36 pJ at most | 0.899 pJ | | | extracted | pending |
-| phases_gap_slow, phases_margin_slow | 10 mismatch samples | above 0 ns | | gap 18.5 to 21.7 ns; margin -9.1 to 20.0 ns | | schematic | gap met, margin pending |
-| clock floors and ceilings | 4S, 3S at 0.36 V, 2S at 0.445 V at ss; 2S at 0.5 V at tt; anywhere at ff | 1.25, 1.0, 0.6 MHz at least; 1.2 and 3 MHz at most | 1.114 MHz | 1.404, 1.344, 1.444 MHz | 2.859 MHz | schematic | met |
-| clock_start | output rail at the first boost as it ramps from rest | 0.8 V at most | 0.563 V | 0.702 V | 0.408 V | schematic | met |
+| function_typical | whole circuit, 10 uA | 1.0 to 1.95 V | 1.354 V | | | extracted core | met |
+| function_corners | 10 uA at each corner's input | 1.0 to 1.95 V | 1.354 V | clock stops | 1.007 V | extracted core | pending (ss) |
+| vout_range | 10 uA at 0.36, 0.375, 0.465, 0.475, 0.65 V | 1.0 to 1.95 V | 0.915, 0.896, 1.276, 1.295, 1.823 V | clock stops, clock stops, 1.048, 1.041, 1.806 V | 0.835, 0.821, 0.822, (0.475 V not read), 1.007 V | extracted core | pending |
+| vout_held_3s | 3S forced at 0.36 V, 10 uA | 1.0 to 1.95 V | 0.725 V | clock stops | 0.844 V | extracted core | pending |
+| vout_held_2s | 2S forced at 0.445 V, 10 uA | 1.0 to 1.95 V | 1.187 V | 1.023 V | 0.823 V | extracted core | pending (ff) |
+| pce_extracted | 0.5 V, 10 uA, with the routed controller's power | 40% at least | 42.0% | | | extracted core | met |
+| pce_corners | 0.5 V, 10 uA | 25% at least | 42.0% | 31.9% | 20.8% | extracted core | pending (ff) |
+| clock_ratio | highest over lowest clock over every band | 4 at most | 1.97 | 1.61 | 3.03 | schematic | met (earlier run) |
+| threshold_low | rising, 30 mismatch samples | 0.365 to 0.395 V | 0.375 to 0.388 V | 0.375 to 0.388 V | 0.375 to 0.387 V | schematic | met (earlier run) |
+| threshold_high | rising, 30 mismatch samples | 0.455 to 0.485 V | 0.461 to 0.476 V | 0.461 to 0.476 V | 0.461 to 0.476 V | schematic | met (earlier run) |
+| step_settle | 0.45 V source step from rest and reset, 150 kOhm | 50 us at most | see signoff/pending | | | extracted core | pending |
+| noload_power | 0.5 V, no load, with the controller's power | 8 uW at most | 15.3 uW | | | extracted core | pending |
+| logic_bench, logic_reset | reference model, 37150 clocks compared; reset test | 0 at most | 0, 0 | | | RTL | met in `signoff sim signoff/yerlo.toml logic` |
+| flow_* | router violations; setup and hold slack at ss_n40C_1v28 and ff_n40C_1v95 | 0; above 0 ns | 0; 227.4, 9.62 ns (slow); 238.0, 0.124 ns (fast) | | | routed | met in `signoff sim signoff/yerlo.toml flow` |
+| model_agreement | model against the whole circuit, 4S, 3S, 2S forced | 3% at most | see signoff/pending | | | model and extracted core | pending |
+| pce_stretch | 0.5 V, 10 uA | 50% at least | 42.0% | | | extracted core | stretch, missed |
+| cell_ron_slow | pump cell, 0.36 V, output at 1.0 V | 37 kOhm at most | | 30.1 kOhm | | extracted | met (earlier run) |
+| cell_reverse_fast | pump cell, 0.5 V, 1 MHz, pumping | 100 nA at most | | | 24.8 nA | extracted | met (earlier run) |
+| cell_energy_typical | pump cell, no load, a period | 0.36 pJ at most | 0.899 pJ | | | extracted | pending (earlier run) |
+| phases_gap_slow, phases_margin_slow | 10 mismatch samples | above 0 ns | | gap 18.5 to 21.7 ns; margin -9.1 to 20.0 ns | | schematic | gap met, margin pending (earlier run) |
+| clock floors and ceilings | 4S, 3S at 0.36 V, 2S at 0.445 V at ss (rails 1.0 V); 2S at 0.5 V at tt; anywhere at ff (rails 1.95, 1.0, 0.8 V) | 1.25, 1.0, 0.6 MHz at least; 1.2 and 3 MHz at most | 1.112 MHz | 1.403, 1.270, 1.419 MHz | 2.676 MHz | schematic | met in the clock chain's development runs of this pass (clock bench) |
+| clock_start | output rail at the first boost as it ramps from rest | 0.8 V at most | 0.563 V | 0.702 V | 0.408 V | schematic | met (earlier run) |
 | ovskip_trip | rising output at which the phases stop | 1.85 to 1.95 V | 1.930 V | 1.928 V | 1.928 V | schematic | met in `signoff sim signoff/yerlo.toml ovskip` of this revision; not judged in the clean-clone run (no written reason then) |
 | clock_gap | phase gap at 10 and 90% of the rail, every band | above 0 ns | 7.5 ns | 19.5 ns | 8.8 ns | schematic | figures of the clean-clone run's clock bench; not judged there (no written reason then) |
 
@@ -109,3 +111,4 @@ The project needs ngspice (with XSPICE d_cosim and the Icarus shim), xschem, Mag
 | tools | netlisting, controller build, measurement functions, layout picture, test driver |
 | tests | unit tests of the measurement code and the model, controller testbenches and reference model, planted faults, test inputs |
 | doc | design review findings, design failures, corner crossings, pump cell layout and schematic |
+
