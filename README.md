@@ -39,11 +39,11 @@ The whole-circuit figures below come from the sign-off run `signoff run signoff/
 | clock_ratio | highest over lowest clock over every band | 4 at most | 1.97 | 1.61 | 3.03 | schematic | met (earlier run) |
 | threshold_low | rising, 30 mismatch samples | 0.365 to 0.395 V | 0.375 to 0.388 V | 0.375 to 0.388 V | 0.375 to 0.387 V | schematic | met (earlier run) |
 | threshold_high | rising, 30 mismatch samples | 0.455 to 0.485 V | 0.461 to 0.476 V | 0.461 to 0.476 V | 0.461 to 0.476 V | schematic | met (earlier run) |
-| step_settle | 0.45 V source step from rest and reset, 150 kOhm | 50 us at most | see signoff/pending | | | extracted core | pending |
+| step_settle | 0.45 V source step from rest and reset, 150 kOhm | 50 us at most | 34.6 us (settles at 1.125 V) | starter never releases, settles at 0.970 V | starter never releases, settles at 0.778 V | extracted core | pending (ss, ff) |
 | noload_power | 0.5 V, no load, with the controller's power | 8 uW at most | 15.3 uW | | | extracted core | pending |
 | logic_bench, logic_reset | reference model, 37150 clocks compared; reset test | 0 at most | 0, 0 | | | RTL | met in `signoff sim signoff/yerlo.toml logic` |
 | flow_* | router violations; setup and hold slack at ss_n40C_1v28 and ff_n40C_1v95 | 0; above 0 ns | 0; 227.4, 9.62 ns (slow); 238.0, 0.124 ns (fast) | | | routed | met in `signoff sim signoff/yerlo.toml flow` |
-| model_agreement | model against the whole circuit, 4S, 3S, 2S forced | 3% at most | see signoff/pending | | | model and extracted core | pending |
+| model_agreement | model against the whole circuit, 4S, 3S, 2S forced | 3% at most | 85.4% (2S alone 0.3%) | | | model and extracted core | pending |
 | pce_stretch | 0.5 V, 10 uA | 50% at least | 42.0% | | | extracted core | stretch, missed |
 | cell_ron_slow | pump cell, 0.36 V, output at 1.0 V | 37 kOhm at most | | 30.1 kOhm | | extracted | met (earlier run) |
 | cell_reverse_fast | pump cell, 0.5 V, 1 MHz, pumping | 100 nA at most | | | 24.8 nA | extracted | met (earlier run) |
