@@ -25,7 +25,7 @@ The drawn pump cell (right, 102 x 387 um, both 24 pF flying capacitors as mirror
 
 ## Results
 
-The whole-circuit figures below come from the sign-off run `signoff run signoff/yerlo.toml` made by `.ci/run` in a clean clone of commit 00ece04 (third pass: ovc's switched shunt, the third starter, the controller's routed power, the model, logic and flow benches). Rows marked 'earlier run' were not finished in that run when this table was written and keep the figures of the clean-clone run of commit 24a73f9, whose blocks they share unless the row says otherwise. In every whole-circuit run the drawn core (pump_cell, sw_link, sw_out, sw_in) is its capacitance extraction and every other block its schematic ("extracted core"). The corners are tt at 27 C with a 0.50 V input, ss at 0 C with 0.36 V and low R and C, and ff at 70 C with 0.65 V and high R and C. signoff/pending gives the reason for every row that is not met. `signoff run signoff/array.toml` gave SIGNOFF PASS in the same clean clone of 00ece04: DRC (Magic and KLayout), LVS and extraction on all four cells, 16.9 kOhm for the drawn cell at tt (at most 33), and its planted layout fault caught by LVS.
+The whole-circuit figures below come from the sign-off run `signoff run signoff/yerlo.toml` made by `.ci/run` in a clean clone of commit 00ece04 (third pass: ovc's switched shunt, the third starter, the controller's routed power, the model, logic and flow benches). Its verdict was SIGNOFF FAIL only because pce_corners at ff (20.8%, after the controller's routed power replaced the 0.5 uW stand-in) was missing from that commit's pending list; every other failing row was on it, the three planted faults were caught, and the row was added to signoff/pending afterwards, without a new run. Rows marked 'earlier run' keep the figures of the clean-clone run of commit 24a73f9 for blocks this pass left unchanged. The yerlo sign-off took 35 minutes of its spec check and about 41 minutes in all, after 3 minutes of build and flow.In every whole-circuit run the drawn core (pump_cell, sw_link, sw_out, sw_in) is its capacitance extraction and every other block its schematic ("extracted core"). The corners are tt at 27 C with a 0.50 V input, ss at 0 C with 0.36 V and low R and C, and ff at 70 C with 0.65 V and high R and C. signoff/pending gives the reason for every row that is not met. `signoff run signoff/array.toml` gave SIGNOFF PASS in the same clean clone of 00ece04: DRC (Magic and KLayout), LVS and extraction on all four cells, 16.9 kOhm for the drawn cell at tt (at most 33), and its planted layout fault caught by LVS.
 
 | row | condition | limit | tt | ss | ff | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -36,20 +36,20 @@ The whole-circuit figures below come from the sign-off run `signoff run signoff/
 | vout_held_2s | 2S forced at 0.445 V, 10 uA | 1.0 to 1.95 V | 1.187 V | 1.023 V | 0.823 V | extracted core | pending (ff) |
 | pce_extracted | 0.5 V, 10 uA, with the routed controller's power | 40% at least | 42.0% | | | extracted core | met |
 | pce_corners | 0.5 V, 10 uA | 25% at least | 42.0% | 31.9% | 20.8% | extracted core | pending (ff) |
-| clock_ratio | highest over lowest clock over every band | 4 at most | 1.97 | 1.61 | 3.03 | schematic | met (earlier run) |
+| clock_ratio | highest over lowest clock over every band, rails down to 0.8 V | 4 at most | 1.39 | 1.57 | 1.74 | schematic | met |
 | threshold_low | rising, 30 mismatch samples | 0.365 to 0.395 V | 0.375 to 0.388 V | 0.375 to 0.388 V | 0.375 to 0.387 V | schematic | met (earlier run) |
 | threshold_high | rising, 30 mismatch samples | 0.455 to 0.485 V | 0.461 to 0.476 V | 0.461 to 0.476 V | 0.461 to 0.476 V | schematic | met (earlier run) |
 | step_settle | 0.45 V source step from rest and reset, 150 kOhm | 50 us at most | 34.6 us (settles at 1.125 V) | starter never releases, settles at 0.970 V | starter never releases, settles at 0.778 V | extracted core | pending (ss, ff) |
 | noload_power | 0.5 V, no load, with the controller's power | 8 uW at most | 15.3 uW | | | extracted core | pending |
 | logic_bench, logic_reset | reference model, 37150 clocks compared; reset test | 0 at most | 0, 0 | | | RTL | met in `signoff sim signoff/yerlo.toml logic` |
 | flow_* | router violations; setup and hold slack at ss_n40C_1v28 and ff_n40C_1v95 | 0; above 0 ns | 0; 227.4, 9.62 ns (slow); 238.0, 0.124 ns (fast) | | | routed | met in `signoff sim signoff/yerlo.toml flow` |
-| model_agreement | model against the whole circuit, 4S, 3S, 2S forced | 3% at most | 85.4% (2S alone 0.3%) | | | model and extracted core | pending |
+| model_agreement | model against the whole circuit, 4S, 3S, 2S forced | 3% at most | 85.4% (2S alone 0.3%) | no figure (clock stops) | 92.8% | model and extracted core | pending |
 | pce_stretch | 0.5 V, 10 uA | 50% at least | 42.0% | | | extracted core | stretch, missed |
 | cell_ron_slow | pump cell, 0.36 V, output at 1.0 V | 37 kOhm at most | | 30.1 kOhm | | extracted | met (earlier run) |
 | cell_reverse_fast | pump cell, 0.5 V, 1 MHz, pumping | 100 nA at most | | | 24.8 nA | extracted | met (earlier run) |
 | cell_energy_typical | pump cell, no load, a period | 0.36 pJ at most | 0.899 pJ | | | extracted | pending (earlier run) |
 | phases_gap_slow, phases_margin_slow | 10 mismatch samples | above 0 ns | | gap 18.5 to 21.7 ns; margin -9.1 to 20.0 ns | | schematic | gap met, margin pending (earlier run) |
-| clock floors and ceilings | 4S, 3S at 0.36 V, 2S at 0.445 V at ss (rails 1.0 V); 2S at 0.5 V at tt; anywhere at ff (rails 1.95, 1.0, 0.8 V) | 1.25, 1.0, 0.6 MHz at least; 1.2 and 3 MHz at most | 1.112 MHz | 1.403, 1.270, 1.419 MHz | 2.676 MHz | schematic | met in the clock chain's development runs of this pass (clock bench) |
+| clock floors and ceilings | 4S, 3S at 0.36 V, 2S at 0.445 V at ss (rails 1.0 V); 2S at 0.5 V at tt; anywhere at ff (rails 1.95, 1.0, 0.8 V) | 1.25, 1.0, 0.6 MHz at least; 1.2 and 3 MHz at most | 1.112 MHz | 1.403, 1.270, 1.419 MHz | 2.676 MHz | schematic | met |
 | clock_start | output rail at the first boost as it ramps from rest | 0.8 V at most | 0.563 V | 0.702 V | 0.408 V | schematic | met (earlier run) |
 | ovskip_trip | rising output at which the phases stop | 1.85 to 1.95 V | 1.930 V | 1.928 V | 1.928 V | schematic | met in `signoff sim signoff/yerlo.toml ovskip` of this revision; not judged in the clean-clone run (no written reason then) |
 | clock_gap | phase gap at 10 and 90% of the rail, every band | above 0 ns | 7.5 ns | 19.5 ns | 8.8 ns | schematic | figures of the clean-clone run's clock bench; not judged there (no written reason then) |
