@@ -60,7 +60,6 @@ model: all
 	  cp $$folder/sweep_load.csv build/model/$${corner}_load.csv; \
 	  cp $$folder/sweep_noload.csv build/model/$${corner}_noload.csv; \
 	done
-	$(PYTHON) -c "import csv; rows = list(csv.DictReader(open('build/model/tt_load.csv'))); print('model, tt, 10 uA:'); [print(r['vin'], r['stages'], r['vout'], r['pce_pct']) for r in rows]"
 
 # needs a sign-off run (make signoff) and the model's sweeps (make model)
 datasheet:

@@ -9,7 +9,10 @@ Yerlo whole circuit at one input voltage and load
 .param tstep = 10u
 * 0 starts the controller in nstage once its reset is released, 1 leaves it to leave reset in 2S
 .param from_reset = 0
-.param nstage = 'config > 0 ? config : (vin < 0.38 ? 4 : (vin < 0.47 ? 3 : 2))'
+* detector flags at the nominal rising thresholds; the comparators and the controller start from them
+.param low1 = 'vin < 0.38 ? 1 : 0'
+.param low2 = 'vin < 0.47 ? 1 : 0'
+.param nstage = 'config > 0 ? config : (low1 ? 4 : (low2 ? 3 : 2))'
 * drop across a cell at the load, about 36 kOhm a cell at 0.5 V
 .param drop = 'iload * nstage / 12 * 36k'
 .csparam nstage = {nstage}
@@ -64,9 +67,6 @@ rload load 0 {rload}
 .param position11 = '10 - nstage * floor(10 / nstage) + 1'
 .param position12 = '11 - nstage * floor(11 / nstage) + 1'
 .param vstart = 'vin * (nstage + 1) - nstage * drop'
-* detector flags as the input asks, so that the comparators start decided
-.param low1 = 'vin < 0.38 ? 1 : 0'
-.param low2 = 'vin < 0.47 ? 1 : 0'
 .ic v(vout) = vstart
 + v(xdut.vbp) = 'vstart - 0.55' v(xdut.vbn) = 0.45 v(xdut.xarray.vg) = 'vin + min(vstart, 1.1)'
 + v(compensation) = '1k * ((nstage + 1) * iload + 10u)'

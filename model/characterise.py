@@ -206,6 +206,8 @@ def characterise(points, folder, controller_energy):
     rows = []
     for (vin, stages, level), clock, cell in zip(grid, clocks, cells):
         r_slow = 1 / (2 * clock["frequency_hz"] * capacitance)
+        # a cell measured below its slow-switching limit has no fast-switching part left; the row keeps
+        # the measured resistance, so the clamp shows in the JSON rather than being hidden
         r_fast = math.sqrt(max(cell["cell_resistance_ohm"] ** 2 - r_slow ** 2, 0.0))
         rows.append({"vin": vin, "stages": stages, "vout": level, **clock, **cell, "fast_resistance_ohm": r_fast})
     domain = run(domain_deck(points[0][0], 1.4), "domain", folder)

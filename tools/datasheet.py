@@ -111,34 +111,27 @@ def plot(sweeps, values, folder):
     figure.savefig(written[-1], dpi=90)
     plt.close(figure)
 
-    figure, axis = plt.subplots(figsize=(6, 3.2))
-    for corner, sweep in sweeps.items():
-        rows = sweep["load"]
-        axis.plot([r["vin"] for r in rows], [r["frequency_mhz"] for r in rows], color=colours[corner], label=corner)
-    axis.set_xlabel("input at the pin (V)")
-    axis.set_ylabel("pump clock (MHz)")
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    written.append(os.path.join(folder, "datasheet_clock.png"))
-    figure.savefig(written[-1], dpi=90)
-    plt.close(figure)
+    def sweep_plot(kind, column, label, name, points=(), limit=None):
+        figure, axis = plt.subplots(figsize=(6, 3.2))
+        for corner, sweep in sweeps.items():
+            rows = sweep[kind]
+            axis.plot([r["vin"] for r in rows], [r[column] for r in rows], color=colours[corner], label=f"{corner} model")
+        for corner, vin, value in points:
+            axis.plot(vin, value, "o", color=colours[corner], label=f"{corner} whole circuit")
+        if limit is not None:
+            axis.axhline(limit, color="0.5", linestyle="--", linewidth=1)
+        axis.set_xlabel("input at the pin (V)")
+        axis.set_ylabel(label)
+        axis.legend(fontsize=8)
+        figure.tight_layout()
+        written.append(os.path.join(folder, name))
+        figure.savefig(written[-1], dpi=90)
+        plt.close(figure)
 
-    figure, axis = plt.subplots(figsize=(6, 3.2))
-    for corner, sweep in sweeps.items():
-        rows = sweep["noload"]
-        axis.plot([r["vin"] for r in rows], [r["pin_uw"] for r in rows], color=colours[corner], label=f"{corner} model")
-    for row in values:
-        if row["row"] == "noload_power":
-            corner, settings = where_parts(row["where"])
-            axis.plot(float(settings["vin"]), row["value"], "o", color=colours[corner], label=f"{corner} whole circuit")
-    axis.axhline(8, color="0.5", linestyle="--", linewidth=1)
-    axis.set_xlabel("input at the pin (V)")
-    axis.set_ylabel("no-load input power (uW)")
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    written.append(os.path.join(folder, "datasheet_noload.png"))
-    figure.savefig(written[-1], dpi=90)
-    plt.close(figure)
+    sweep_plot("load", "frequency_mhz", "pump clock (MHz)", "datasheet_clock.png")
+    no_load = [(where_parts(row["where"])[0], float(where_parts(row["where"])[1]["vin"]), row["value"])
+               for row in values if row["row"] == "noload_power"]
+    sweep_plot("noload", "pin_uw", "no-load input power (uW)", "datasheet_noload.png", no_load, limit=8)
     return written
 
 
