@@ -25,7 +25,7 @@ The drawn pump cell (right, 102 x 387 um, both 24 pF flying capacitors as mirror
 
 ## Results
 
-The whole-circuit figures below come from the sign-off run `signoff run signoff/yerlo.toml` made by `.ci/run` in a clean clone of commit 00ece04 (third pass: ovc's switched shunt, the third starter, the controller's routed power, the model, logic and flow benches). Its verdict was SIGNOFF FAIL only because pce_corners at ff (20.8%, after the controller's routed power replaced the 0.5 uW stand-in) was missing from that commit's pending list; every other failing row was on it, the three planted faults were caught, and the row was added to signoff/pending afterwards, without a new run. Rows marked 'earlier run' keep the figures of the clean-clone run of commit 24a73f9 for blocks this pass left unchanged. The whole .ci/run took about 40 minutes on 8 cores (build with the flow 3 minutes, the yerlo spec check 35 minutes), over the 30-minute target.In every whole-circuit run the drawn core (pump_cell, sw_link, sw_out, sw_in) is its capacitance extraction and every other block its schematic ("extracted core"). The corners are tt at 27 C with a 0.50 V input, ss at 0 C with 0.36 V and low R and C, and ff at 70 C with 0.65 V and high R and C. signoff/pending gives the reason for every row that is not met. `signoff run signoff/array.toml` gave SIGNOFF PASS in the same clean clone of 00ece04: DRC (Magic and KLayout), LVS and extraction on all four cells, 16.9 kOhm for the drawn cell at tt (at most 33), and its planted layout fault caught by LVS.
+The whole-circuit figures below come from the sign-off run `signoff run signoff/yerlo.toml` made by `.ci/run` in a clean clone of commit 00ece04 (third pass: ovc's switched shunt, the third starter, the controller's routed power, the model, logic and flow benches). Its verdict was SIGNOFF FAIL only because pce_corners at ff (20.8%, after the controller's routed power replaced the 0.5 uW stand-in) was missing from that commit's pending list; every other failing row was on it, the three planted faults were caught, and the row was added to signoff/pending afterwards. A second clean-clone `.ci/run` on commit 12d4816 (pending list and review mends only) gave the same figures, SIGNOFF PASS for signoff/array.toml, SIGNOFF OPEN for signoff/yerlo.toml (every failing row on the pending list, 23 of 33 rows met, both faults caught) and exit 0, in about 42 minutes on 8 cores. Rows marked 'earlier run' keep the figures of the clean-clone run of commit 24a73f9 for blocks this pass left unchanged. The whole .ci/run took about 40 minutes on 8 cores (build with the flow 3 minutes, the yerlo spec check 35 minutes), over the 30-minute target.In every whole-circuit run the drawn core (pump_cell, sw_link, sw_out, sw_in) is its capacitance extraction and every other block its schematic ("extracted core"). The corners are tt at 27 C with a 0.50 V input, ss at 0 C with 0.36 V and low R and C, and ff at 70 C with 0.65 V and high R and C. signoff/pending gives the reason for every row that is not met. `signoff run signoff/array.toml` gave SIGNOFF PASS in the same clean clone of 00ece04: DRC (Magic and KLayout), LVS and extraction on all four cells, 16.9 kOhm for the drawn cell at tt (at most 33), and its planted layout fault caught by LVS.
 
 | row | condition | limit | tt | ss | ff | netlist | status |
 |---|---|---|---|---|---|---|---|
