@@ -4,9 +4,14 @@ Yerlo whole circuit at one input voltage and load
 .param rload = 1e15
 .param config = 0
 .param tstop = 40u
-* a source step to vstep at tstep, none while vstep is 0
+* a source step to vstep at tstep over tramp, none while vstep is 0
 .param vstep = 0
 .param tstep = 10u
+.param tramp = 100n
+* a dip of the source to vdip at tdip for ddip, none while ddip is 0
+.param vdip = 0
+.param tdip = 10u
+.param ddip = 0
 * 0 starts the controller in nstage once its reset is released, 1 leaves it to leave reset in 2S
 .param from_reset = 0
 * detector flags at the nominal rising thresholds; the comparators and the controller start from them
@@ -25,7 +30,9 @@ Yerlo whole circuit at one input voltage and load
 .include $ROOT/circuits/controller.spice
 
 * harvester: 1 kOhm, raised by 1 kOhm times the filtered input current
-bsource source 0 v = {vin} + ({vstep} > 0 ? {vstep} - {vin} : 0) * min(max((time - {tstep}) / 100n, 0), 1) + v(compensation)
+bsource source 0 v = {vin} + ({vstep} > 0 ? {vstep} - {vin} : 0) * min(max((time - {tstep}) / {tramp}, 0), 1)
++ - ({ddip} > 0 ? {vin} - {vdip} : 0) * (min(max((time - {tdip}) / 1u, 0), 1) - min(max((time - {tdip} - {ddip}) / 1u, 0), 1))
++ + v(compensation)
 rsource source sense 1k
 vsense sense pin 0
 hcurrent raw 0 vsense 1k

@@ -60,6 +60,13 @@ def test_whole_peaks_pick_the_larger_gate_drive_in_either_order():
     assert post("whole").peaks(record, gates_record())["vout_peak"] == pytest.approx(1.76, abs=1e-3)
 
 
+def test_whole_low_is_the_dip_after_settling():
+    record = whole_record()
+    record["v(vout)"] = record["v(vout)"] - np.where((record["time"] > 8e-6) & (record["time"] < 9e-6), 0.6, 0.0)
+    record["v(vout)"][:100] = 0.1
+    assert post("whole").peaks(record, gates_record())["vout_low"] == pytest.approx(0.84, abs=2e-3)
+
+
 def test_whole_pce_follows_input_current():
     low = whole_figures(whole_record(iin=30e-6))["pce_pct"]
     high = whole_figures(whole_record(iin=60e-6))["pce_pct"]

@@ -69,7 +69,7 @@ def figures(data, energy=None):
 
 
 def peaks(data, gates, settle=1e-6):
-    """Highest output, and highest gate-source voltage on the last cell's boosted switches, after settle.
+    """Highest and lowest output, and highest gate-source voltage on the last cell's boosted switches, after settle.
 
     The last cell sits at the top of its path, so its nfet (source on its input) and pfet (source on
     the output) see the largest boosted gate voltages.
@@ -81,7 +81,8 @@ def peaks(data, gates, settle=1e-6):
     g = gates["time"] >= settle
     nfet = gates["v(xdut.xarray.xcell12.gn1)"][g] - gates["v(xdut.xarray.n11)"][g]
     pfet = gates["v(vout)"][g] - gates["v(xdut.xarray.xcell12.gp1)"][g]
-    return {"vout_peak": float(np.max(data["v(vout)"][after])), "vgs_boost_max": float(max(np.max(nfet), np.max(pfet)))}
+    return {"vout_peak": float(np.max(data["v(vout)"][after])), "vout_low": float(np.min(data["v(vout)"][after])),
+            "vgs_boost_max": float(max(np.max(nfet), np.max(pfet)))}
 
 
 def switch_drops(data, nodes, start, stop):
