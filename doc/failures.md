@@ -109,7 +109,7 @@ Each item below is one recorded attempt on the rows named; the runs are developm
 - **Cause of the ff collapse.** In the whole circuit at ff, 0.65 V, run fell while VOUT was still 1.2 to 1.6 V, the controller went back to reset, and reset selects the 4S source path. On that path at 0.65 V the ring ran at 5.2, 7.0, 8.5, 10.3 and 11.9 MHz with the rail at 1.95, 1.6, 1.3, 1.0 and 0.8 V, because ovc's shunt (MH, 40 um) cannot pull its gate above vosc. 3S at ff also reached 3.53 MHz with the rail at 1.0 V.
 - **Fix.** A second shunt MH4 (lvt, 360 um) in parallel with MH, switched in by sel2 and sel1 only (MSH, MSH3), because in 2S its leakage at ff would beat the 2S feed. The whole circuit at ff, 0.65 V now gives 1.012 V at 2.73 MHz and 44 uW (was 0.860 V, 5.3 MHz, 76 uW); the clock bench, now run with the rail at the corner's level, 1.0 V and 0.8 V, gives at most 2.68 MHz at ff.
 - **Rejected.** MQ's source on vin (the loop latched with vosc at 0 V); RA, MPL and MQ all on vin (MQ's leakage at ff held the shunt on, vosc 0 to 160 mV); MH at 160 um (reset state still 5.2 MHz at a 1.0 V rail); MH at 400 um always on (vosc below 100 mV in 2S at ff, phi1 stopped); RA at 4000 um (vosc 2 mV lower, 3S at 1.0 V still 3.40 MHz).
-- **Missed phi1 cycles at ff were the integrator.** With 2 ns trapezoidal steps across sub-nanosecond ck edges at ff, ck overshot to 2.10 V and noc's skip latch flipped within one step while skip stayed low. Gear integration dropped none of the cycles that trapezoidal dropped on the same 40 us deck; the clock bench now uses gear. The whole-circuit benches still use trapezoidal steps; whether they lose cycles the same way was not run.
+- **Missed phi1 cycles at ff were the integrator.** With 2 ns trapezoidal steps across sub-nanosecond ck edges at ff, ck overshot to 2.10 V and noc's skip latch flipped within one step while skip stayed low. Gear integration dropped none of the cycles that trapezoidal dropped on the same 40 us deck; the clock bench now uses gear. The whole-circuit benches still use trapezoidal steps; whether they lose cycles the same way was not run. Gear integration in the whole bench (ff, 0.5 V) stopped at 9.6 us with a time step too small on the controller's bridge outputs, so the whole benches stay on trapezoidal steps.
 - **Open.** With the rail at 0.8 V the ss floors are about half (0.68, 0.55 and 0.67 MHz), because the level shifter passes only every second ring cycle there; the same short ck high time loses a boost in mismatch sample 6 at ss (phases_margin_slow). In 2S at 0.5 V with the rail at 1.0 V the tt clock is 1.29 MHz. The chain's output-rail current was not worked on (2.47 uA at tt, 8.71 uA at ff).
 
 ### Drive at low output (rows function_corners, vout_range, vout_held_3s)
