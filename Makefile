@@ -11,7 +11,7 @@ layouts := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/common.tc
 magicrc := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlist layout layout-png rtl sim clock detector step pump_cell signoff unit rtl-test test pending clean \
-	flow logic model datasheet
+	flow logic model datasheet review
 
 all: netlist layout rtl build/flow/controller_energy.txt
 
@@ -60,6 +60,31 @@ model: all
 	  cp $$folder/sweep_load.csv build/model/$${corner}_load.csv; \
 	  cp $$folder/sweep_noload.csv build/model/$${corner}_noload.csv; \
 	done
+
+# review runs of the whole circuit, outside CI: each prints the whole bench's figures into build/review/NAME.log
+# limiter: source steps into the top band (highest output and boosted gate drive)
+# light: input ramp through the 4S/3S threshold with no load at ff (highest output)
+# brownout: the source dips to 0.1 V for 20 us with RST_N high, then the output must recover
+review_whole = mkdir -p build/review; $(SIGNOFF) sim signoff/yerlo.toml whole --out build/review/$@ --at config=0 $(1) > build/review/$@.log 2>&1; \
+	grep '^whole ' build/review/$@.log
+review_runs := limiter_37_load_tt limiter_37_150k_tt limiter_44_load_tt limiter_44_150k_tt \
+	limiter_37_load_ff limiter_37_150k_ff limiter_44_load_ff limiter_44_150k_ff light_ff \
+	brownout_tt brownout_ss brownout_ff
+
+.PHONY: $(review_runs)
+review: $(review_runs)
+
+$(review_runs): all
+
+$(filter limiter_%,$(review_runs)):
+	$(call review_whole,--corner $(word 4,$(subst _, ,$@)) --at vin=0.$(word 2,$(subst _, ,$@)) --at vstep=0.65 \
+	  --at tstep=10u --at tstop=50u $(if $(findstring 150k,$@),--at iload=0 --at rload=150k,--at iload=10u))
+
+light_ff:
+	$(call review_whole,--corner ff --at vin=0.36 --at vstep=0.40 --at tstep=5u --at tramp=40u --at tstop=60u --at iload=0)
+
+$(filter brownout_%,$(review_runs)):
+	$(call review_whole,--corner $(subst brownout_,,$@) --at vin=0.5 --at vdip=0.1 --at tdip=10u --at ddip=20u --at tstop=100u --at iload=0 --at rload=150k)
 
 # needs a sign-off run (make signoff) and the model's sweeps (make model)
 datasheet:

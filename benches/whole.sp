@@ -78,6 +78,7 @@ rload load 0 {rload}
 + v(xdut.vbp) = 'vstart - 0.55' v(xdut.vbn) = 0.45 v(xdut.xarray.vg) = 'vin + min(vstart, 1.1)'
 + v(compensation) = '1k * ((nstage + 1) * iload + 10u)'
 + v(pin) = vin v(sense) = vin v(xdut.xstarter.tap) = 'vstart / 3' v(xdut.xstarter.rel) = vstart v(xdut.xstarter.relb) = 0
++ v(xdut.xskip.tap) = '0.1565 * vstart'
 + v(xdut.xdetector.tap_low) = '0.789 * vin' v(xdut.xdetector.tap_high) = '0.638 * vin'
 + v(xdut.lo1) = 'low1 * vstart' v(xdut.xdetector.xlow.out3) = '(1 - low1) * vstart'
 + v(xdut.xdetector.xlow.out2) = 'low1 * vstart' v(xdut.xdetector.xlow.o1) = 'low1 * 0.8'

@@ -13,7 +13,7 @@ T {divider} -40 -420 0 0 0.2 0.2 {}
 T {60 MOhm, trip 1.93 V} -230 -280 0 0 0.2 0.2 {}
 T {divider, lower part} 330 -320 0 0 0.2 0.2 {}
 T {lower three set the trip} 400 420 0 0 0.2 0.2 {}
-T {compensates the tap} 440 90 0 0 0.2 0.2 {}
+T {over-compensates: the tap leads a fast ramp} 440 90 0 0 0.2 0.2 {}
 T {input stage} 660 -420 0 0 0.2 0.2 {}
 T {tail, 1:1 with the bias} 940 -170 0 0 0.2 0.2 {}
 T {small for a fast tap} 1160 -40 0 0 0.2 0.2 {}
@@ -120,7 +120,7 @@ L=554
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 120 0 0 {name=CT model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 120 0 0 {name=CT model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 540 280 0 0 {name=CB model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -120 0 0 {name=MT
 W=2
