@@ -143,4 +143,4 @@ Each item below is one recorded attempt on the rows named; the runs are developm
 ### Over-voltage skip on a fast output ramp (review run R23, row ovskip_trip)
 
 - **Bench start.** The whole bench started ovskip's divider tap at 0 V while VOUT started near its operating point, and the tap recovers only over tens of microseconds, so ovskip could not trip during any whole-circuit run. The tap now starts at its divider ratio (0.1565 of VOUT).
-- **Tap lag.** Even started right, the whole circuit at tt stepped from 0.37 to 0.65 V at 10 uA in 4S reached 2.16 V with 2.02 V on a boosted gate (development run). On a 0.1 V/us ramp from 1.0 to 2.1 V the tap lagged by about 12 mV and the comparator, at a few millivolts of overdrive, tripped only 3 to 8 us after the ramp reached 2.1 V at tt, ss and ff. Four tail currents (tails 4 times wider) alone did not move it. The top capacitor of the divider was raised from 10 x 10 to 13 x 13 um, so that the capacitive ratio exceeds the resistive one and the tap leads a fast ramp: the same ramp now trips at 1.88, 1.91 and 1.82 V (tt, ss, ff), and the slow-ramp trip of the ovskip bench moves from 1.93 to 1.91 to 1.92 V. 12 x 12 um tripped at 1.98 V at tt and 15 x 15 um at 1.65 V.
+- **Tap lag.** Even started right, the whole circuit at tt stepped from 0.37 to 0.65 V at 10 uA in 4S reached 2.16 V with 2.02 V on a boosted gate (development run). On a 0.1 V/us ramp from 1.0 to 2.1 V the tap lagged by about 12 mV and the comparator, at a few millivolts of overdrive, tripped only 3 to 8 us after the ramp reached 2.1 V at tt, ss and ff. Four tail currents (tails 4 times wider) alone did not move it. The top capacitor of the divider was raised from 10 x 10 to 13 x 13 um, so that the capacitive ratio exceeds the resistive one and the tap leads a fast ramp: the same ramp now trips at 1.88, 1.91 and 1.82 V (tt, ss, ff), and the slow-ramp trip of the ovskip bench moves from 1.93 V to 1.914, 1.916 and 1.908 V (tt, ss, ff). 12 x 12 um tripped at 1.98 V at tt and 15 x 15 um at 1.65 V.
