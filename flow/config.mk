@@ -14,3 +14,9 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 export OR_SEED = 7
+
+# long-channel delay and low-power clock cells stall below 1 V at ss
+export DONT_USE_CELLS = sky130_fd_sc_hd__dlygate4sd2_1 sky130_fd_sc_hd__dlygate4sd3_1 \
+  sky130_fd_sc_hd__clkdlybuf4s18_1 sky130_fd_sc_hd__clkdlybuf4s18_2 sky130_fd_sc_hd__clkdlybuf4s25_1 \
+  sky130_fd_sc_hd__clkdlybuf4s25_2 sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2 \
+  sky130_fd_sc_hd__clkinvlp_2 sky130_fd_sc_hd__clkinvlp_4

@@ -3,7 +3,9 @@ current_design controller
 # the fastest pump clock is 3 MHz; the period keeps 10% in hand
 set period 300
 create_clock -name pump_clock -period $period [get_ports clk]
-set_clock_uncertainty 1 [get_clocks pump_clock]
+# hold keeps a small uncertainty, so the flow adds no slow delay cells that stall below 1 V
+set_clock_uncertainty -setup 1 [get_clocks pump_clock]
+set_clock_uncertainty -hold 0.1 [get_clocks pump_clock]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 

@@ -144,3 +144,16 @@ Each item below is one recorded attempt on the rows named; the runs are developm
 
 - **Bench start.** The whole bench started ovskip's divider tap at 0 V while VOUT started near its operating point, and the tap recovers only over tens of microseconds, so ovskip could not trip during any whole-circuit run. The tap now starts at its divider ratio (0.1565 of VOUT).
 - **Tap lag.** Even started right, the whole circuit at tt stepped from 0.37 to 0.65 V at 10 uA in 4S reached 2.16 V with 2.02 V on a boosted gate (development run). On a 0.1 V/us ramp from 1.0 to 2.1 V the tap lagged by about 12 mV and the comparator, at a few millivolts of overdrive, tripped only 3 to 8 us after the ramp reached 2.1 V at tt, ss and ff. Four tail currents (tails 4 times wider) alone did not move it. The top capacitor of the divider was raised from 10 x 10 to 13 x 13 um, so that the capacitive ratio exceeds the resistive one and the tap leads a fast ramp: the same ramp now trips at 1.88, 1.91 and 1.82 V (tt, ss, ff), and the slow-ramp trip of the ovskip bench moves from 1.93 V to 1.914, 1.916 and 1.908 V (tt, ss, ff). 12 x 12 um tripped at 1.98 V at tt and 15 x 15 um at 1.65 V.
+
+### Level shifter with the output rail at 0.8 V at ss (rows phases_margin_slow, clock floors at 0.8 V)
+
+- **Cause.** The shifter's two output stages use standard-threshold pfets (MP1 0.42/1 um, MP2 0.42/0.5 um), which have 0.8 V of gate drive at ss, 0 C. ck rose about 600 ns after node b and fell 550 ns after it, so ck stayed high for 943 ns of a 730 ns ring period (4S, 0.36 V); PR, gated by outb, held node a at the rail through the next input rise and the mirror skipped that cycle (ring 1.374 MHz, ck 0.644 MHz in a short chain deck of ovc, ring, lvlshift and noc).
+- **Attempts (short chain deck, ss 4S and 3S at 0.36 V on a 0.8 V rail, rail current at tt and ff in 2S at 0.5 V).** MP1 and MP2 lvt: ck follows the ring (1.358 and 1.141 MHz), but the first stage's crowbar current lifts the chain to 3.62 and 13.8 uA (from 2.45 and 8.58). The same with 4, 2 and 1 MOhm of res_xhigh_po in MP1's source: ck follows the ring, rail current 2.50/8.77, 2.44/8.45 and 2.64/8.23 uA. With 2 MOhm the phases bench at ss gives a margin of 17.2 to 20.9 ns over ten samples (from -9.1 ns) and the clock bench 0.8 V floors of 1.36, 1.11 and 1.55 MHz at ss.
+- **Not taken.** With every cycle passed, two faults that the shifter's halving had hidden appear: noc cannot run above about 2 MHz at ss on a 0.8 V rail (bst2 lost at ck periods of 450 ns and below, with about 250 ns needed a half period), while the ring reaches 2.2 to 2.74 MHz in the reset state there; and at ff the chain reaches 5.06 MHz (4.45 MHz on the 1.0 V rail) against the 3 MHz ceiling, met today only because the shifter divides. Five attempts on the reset state's duty (PB 0.84 and 0.42 um, ro and rob swapped, M2 4 um, first stage at L 0.35 um) each stopped a phase. The shifter stays as it was; a faster noc and a ceiling held by ovc on the low rails come first.
+
+### Controller at 0.8 V (row controller_margin_0v8)
+
+- **Bench.** The routed controller's longest register-to-register path (OpenSTA at ss_n40C_1v28 with the routed parasitics), both flops and their clock-tree branches are simulated as the kit's cell netlists at 0.8 V, ss, 0 C with a 3 MHz clock (ctl08 bench). The header's ss models reject pfet_01v8_hvt at W 0.42 um with L 0.5 and 0.6 um (negative Pclm and Dsub), so a path that holds such a cell runs on the kit's own ngspice library at that corner, which is about 30% slower on clkbuf_16 at 0.8 V.
+- **Stock flow.** The 1 ns clock uncertainty also applied to hold, and the flow inserted 78 dlygate4sd3_1 hold buffers, each about 5 us at 0.8 V, ss, 0 C. The path (stable_count[0] through 8 delay cells and 7 gates to config_now[1]) captured only from 1.1 V (margin +213 ns; -205 ns at 1.0 V, -3911 ns at 0.9 V).
+- **Hold uncertainty 0.1 ns, long-channel cells unused.** No delay cells; the path is 19.9 ns at the slow library and captures from 1.0 V (+245 ns; -40 ns at 0.9 V). Taken: flow rows hold (hold slack 0.383 and 0.106 ns at the slow and fast libraries), and the energy a clock rises from 2.67 to 2.90 pJ.
+- **Open.** At 0.8 V the 167 ns clock pulse dies in the routed clock tree, because the cells' hvt pfets pull up far more slowly than their nfets pull down (a clkbuf_4 tree loses it too), and the path's logic alone takes 1.8 us there, so about 0.5 MHz at most. Holding the controller in reset below about 1.1 V, or dividing its clock, would be the fix; neither is built.
