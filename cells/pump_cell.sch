@@ -28,19 +28,20 @@ T {six times its gate node with wiring} -560 -200 0 0 0.2 0.2 {}
 T {six times its gate node with wiring} 380 -200 0 0 0.2 0.2 {}
 T {long: holds the boost at ff} -380 -340 0 0 0.2 0.2 {}
 T {long: holds the boost at ff} 200 -340 0 0 0.2 0.2 {}
-T {swing a quarter of vout} 1460 -110 0 0 0.2 0.2 {}
+T {x swings an eighth of vout: off level of the pfets} 1460 -110 0 0 0.2 0.2 {}
 T {resets x to out in phase 2} 1740 -80 0 0 0.2 0.2 {}
 T {tops up h in phase 1} 1200 -250 0 0 0.2 0.2 {}
 T {long pfets: off leakage at ff} -960 310 0 0 0.2 0.2 {}
 T {long pfets: off leakage at ff} -260 310 0 0 0.2 0.2 {}
 T {gate on vg} -1000 -340 0 0 0.2 0.2 {}
+T {4 um: plate near vin at 0.7 V of vout, ss} -1000 -320 0 0 0.2 0.2 {}
 T {falls as phi2 rises} -900 60 0 0 0.2 0.2 {}
 T {holds the idle plate low} -1160 30 0 0 0.2 0.2 {}
 T {gate on vg} 860 -340 0 0 0.2 0.2 {}
 T {falls as phi1 rises} 780 60 0 0 0.2 0.2 {}
 T {holds the idle plate low} 1000 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -580 -100 0 1 {name=MN1
-W=1
+W=2
 L=0.35
 nf=1
 mult=1
@@ -54,7 +55,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -100 0 0 {name=MN2
-W=1
+W=2
 L=0.35
 nf=1
 mult=1
@@ -97,8 +98,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} -700 -170 0 0 {name=C1 model=cap_mim_m3_1 W=22.2 L=30 MF=18 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -170 0 1 {name=C2 model=cap_mim_m3_1 W=22.2 L=30 MF=18 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -480 -70 0 0 {name=CN1 model=cap_mim_m3_1 W=2.5 L=2.5 MF=6 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -70 0 1 {name=CN2 model=cap_mim_m3_1 W=2.5 L=2.5 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -480 -70 0 0 {name=CN1 model=cap_mim_m3_1 W=2.5 L=2.5 MF=11 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -70 0 1 {name=CN2 model=cap_mim_m3_1 W=2.5 L=2.5 MF=11 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -60 -60 0 1 {name=MRN1
 W=0.42
 L=0.35
@@ -158,7 +159,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -220 0 0 {name=CX model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 -220 0 0 {name=CD model=cap_mim_m3_1 W=2.5 L=2.5 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 -220 0 0 {name=CD model=cap_mim_m3_1 W=2.5 L=2.5 MF=7 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 -200 0 0 {name=MX
 W=0.42
 L=0.35
@@ -385,9 +386,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -820 -300 0 0 {name=MU1
-W=2
+W=4
 L=0.35
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -427,9 +428,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 -300 0 1 {name=MU2
-W=2
+W=4
 L=0.35
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

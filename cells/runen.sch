@@ -37,7 +37,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -60 0 0 {name=MPC
 W=0.42
-L=20
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -65,7 +65,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -60 0 0 {name=MP1
 W=1
-L=0.35
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -93,7 +93,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -60 0 0 {name=MP2
 W=2
-L=0.35
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -173,7 +173,8 @@ C {lab_pin.sym} 300 0 0 1 {name=lw4 sig_type=std_logic lab=trip}
 C {lab_pin.sym} 500 0 0 1 {name=lw5 sig_type=std_logic lab=tripb}
 T {off: leakage biases the diode} -60 170 0 0 0.2 0.2 {}
 T {diode: sense near 0.3 V at nA} -60 190 0 0 0.2 0.2 {}
-T {long: trip near 0.78 V of VOUT} 160 170 0 0 0.2 0.2 {}
+T {trip near 0.58 V at tt, 0.50 V at ss, 0.74 V at ff} 160 170 0 0 0.2 0.2 {}
 T {subthreshold sink, 9 nA at 1.5 V} 160 190 0 0 0.2 0.2 {}
 T {buffers drive 20 gate pairs} 380 170 0 0 0.2 0.2 {}
+T {long pfets: leakage at ff} 380 190 0 0 0.2 0.2 {}
 T {wire loads} 80 150 0 0 0.2 0.2 {}

@@ -15,9 +15,9 @@ T {switched-capacitor pull-down, about f Cs} 620 130 0 0 0.2 0.2 {}
 T {n-well on vout: off while n1 is at vout} 1240 -230 0 0 0.2 0.2 {}
 T {plates in antiphase} 1550 80 0 0 0.2 0.2 {}
 T {restores the low top to vin} 1660 150 0 0 0.2 0.2 {}
-T {long: holds vg at ff} 1660 -230 0 0 0.2 0.2 {}
+T {wide, short: passes vg at 0.7 V of vout, ss} 1660 -230 0 0 0.2 0.2 {}
 T {restores the low top to vin} 1980 150 0 0 0.2 0.2 {}
-T {long: holds vg at ff} 2040 -230 0 0 0.2 0.2 {}
+T {wide, short: passes vg at 0.7 V of vout, ss} 2040 -230 0 0 0.2 0.2 {}
 T {wire load} 2410 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -200 0 1 {name=MLIM
 W=4
@@ -231,7 +231,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 -30 1 0 {name=CF1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 -30 1 0 {name=CF1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=3 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1840 40 0 1 {name=MR1
 W=1
 L=0.35
@@ -247,9 +247,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 -100 0 1 {name=MX1
-W=2
-L=1
-nf=1
+W=6
+L=0.5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -260,7 +260,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 -30 3 0 {name=CF2 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 -30 3 0 {name=CF2 model=cap_mim_m3_1 W=31.5 L=31.5 MF=3 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 40 0 0 {name=MR2
 W=1
 L=0.35
@@ -276,9 +276,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -100 0 0 {name=MX2
-W=2
-L=1
-nf=1
+W=6
+L=0.5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

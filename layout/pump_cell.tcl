@@ -18,9 +18,9 @@ foreach net $below {
     set y [expr {$y - ($net in $rails ? 2.0 : 0.8)}]
 }
 
-# small capacitors' contacts above the band, flying capacitors above the ten-unit CP columns
+# small capacitors' contacts above the band, flying capacitors above the eleven-unit CN columns
 set reach [expr {$track(A,[lindex $above end]) + 1.5}]
-set lift [expr {$reach + 44.0 + 146.85}]
+set lift [expr {$reach + 48.1 + 146.85}]
 
 # m2 from a pad at x y to the net's track in a band
 proc drop {band net x y} {
@@ -32,10 +32,11 @@ proc drop {band net x y} {
 }
 
 # one transistor: columns, gate and ring from the generator's geometry; sign 1 puts the source
-# column on the left, -1 mirrors it; a drain taken up moves the gate contact over the source
-proc transistor {name kind w l x sign source gate drain ring strap up} {
-    device $name sky130_fd_pr__${kind}fet_01v8_lvt $x 0 w $w l $l nf 1 guard 1 botc 0
-    set w [expr {double($w)}]
+# column on the left, -1 mirrors it; a drain taken up moves the gate contact over the source.
+# w is the total width as in the schematic; two fingers share a middle drain
+proc transistor {name kind w l nf x sign source gate drain ring strap up} {
+    set w [expr {double($w) / $nf}]
+    device $name sky130_fd_pr__${kind}fet_01v8_lvt $x 0 w $w l $l nf $nf guard 1 botc 0
     if {$sign < 0} { flip $name }
     if {$kind eq "p"} {
         set column -0.18; set gate_y [expr {$w / 2 + 0.025}]; set ring_top [expr {$w / 2 + 0.74}]
@@ -47,14 +48,25 @@ proc transistor {name kind w l x sign source gate drain ring strap up} {
     } else {
         set offset 0.32; set half 0.975; set ring_x [expr {$up ? 0.82 : 0.6}]
     }
-    set xs [expr {$x - $sign * $offset}]
-    set xd [expr {$x + $sign * $offset}]
+    set pitch [expr {2 * $offset}]
+    set spread [expr {($nf - 1) * $offset}]
+    set half [expr {$half + $spread}]
+    set ring_x [expr {$ring_x + $spread}]
     set bottom [expr {$column - $w / 2}]
     set top [expr {$column + $w / 2}]
+    if {$nf == 1} {
+        set xs [list [expr {$x - $sign * $offset}]]
+        set xd [expr {$x + $sign * $offset}]
+        set xg [expr {$up ? $x - $sign * 0.3 : $x}]
+    } else {
+        set xs [list [expr {$x - $pitch}] [expr {$x + $pitch}]]
+        set xd $x
+        set xg [expr {$x - $sign * $pitch}]
+    }
 
-    # gate
-    set xg [expr {$up ? $x - $sign * 0.3 : $x}]
-    area m1 [expr {min($xg - 0.16, $x - 0.155)}] $gate_y [expr {max($xg + 0.16, $x + 0.155)}] [expr {$gate_y + 0.23}]
+    # gate, the fingers' contacts joined in m1
+    set gate_reach [expr {$spread + 0.155}]
+    area m1 [expr {min($xg - 0.16, $x - $gate_reach)}] $gate_y [expr {max($xg + 0.16, $x + $gate_reach)}] [expr {$gate_y + 0.23}]
     via1_at $xg [expr {$gate_y + 0.16}]
     drop A $gate $xg [expr {$gate_y + 0.16}]
 
@@ -67,16 +79,19 @@ proc transistor {name kind w l x sign source gate drain ring strap up} {
         drop B $drain $xd [expr {$bottom + 0.16}]
     }
     if {$strap} {
+        set xs [lindex $xs 0]
         set inner [expr {$x - $sign * $half}]
         area li [expr {min($xs, $inner)}] [expr {$column - 0.1}] [expr {max($xs, $inner)}] [expr {$column + 0.1}]
     } else {
-        via1_at $xs [expr {$bottom + 0.16}]
-        drop B $source $xs [expr {$bottom + 0.16}]
+        foreach column_x $xs {
+            via1_at $column_x [expr {$bottom + 0.16}]
+            drop B $source $column_x [expr {$bottom + 0.16}]
+        }
     }
 
     # ring tap: substrate rings down to vss, well rings up
     if {$ring eq "vss"} {
-        set rx [expr {$x - $sign * 0.75}]
+        set rx [expr {$x - $sign * ($spread + 0.75)}]
         set ry [expr {0.085 - $ring_top}]
         area mcon [expr {$rx - 0.085}] [expr {$ry - 0.085}] [expr {$rx + 0.085}] [expr {$ry + 0.085}]
         via1_at $rx $ry
@@ -134,28 +149,28 @@ proc partner {net} {
 
 # left half by distance from the centre line; the right half is the mirror image with 1 and 2 exchanged
 set left {
-    MRN1 n 0.42 0.35 1.5   in   gn2  gn1  {}   1 1
-    MN1  n 1    0.35 4.5   in   gn1  top1 {}   1 1
-    MP1  p 3    0.35 8.39  out  gp1  top1 out  1 1
-    MRP1 p 0.42 1    12.9  h    gp2  gp1  h    1 1
-    MGE1 p 0.42 1    25.7  vout nb1  b1   vout 1 1
-    MGA1 p 0.42 1    28.6  vout bst1 nb1  vout 1 1
-    MGB1 p 0.42 1    31.5  vout run  nb1  vout 1 1
-    MGF1 n 0.42 0.35 34.5  vss  nb1  b1   vss  1 1
-    MGC1 n 0.42 0.35 37.1  s1   bst1 nb1  {}   0 1
-    MGD1 n 0.42 0.35 39.7  vss  run  s1   vss  1 0
-    MU1  n 2    0.35 42.3  vin  pu1  bot1 {}   0 1
-    MD1  n 2    0.35 44.9  vss  phi2 bot1 vss  1 1
-    MH1  n 0.42 0.35 47.5  vss  runb bot1 vss  1 1
+    MRN1 n 0.42 0.35 1 1.5   in   gn2  gn1  {}   1 1
+    MN1  n 2    0.35 1 4.5   in   gn1  top1 {}   1 1
+    MP1  p 3    0.35 1 8.39  out  gp1  top1 out  1 1
+    MRP1 p 0.42 1    1 12.9  h    gp2  gp1  h    1 1
+    MGE1 p 0.42 1    1 25.7  vout nb1  b1   vout 1 1
+    MGA1 p 0.42 1    1 28.6  vout bst1 nb1  vout 1 1
+    MGB1 p 0.42 1    1 31.5  vout run  nb1  vout 1 1
+    MGF1 n 0.42 0.35 1 34.5  vss  nb1  b1   vss  1 1
+    MGC1 n 0.42 0.35 1 37.1  s1   bst1 nb1  {}   0 1
+    MGD1 n 0.42 0.35 1 39.7  vss  run  s1   vss  1 0
+    MU1  n 4    0.35 2 42.6  vin  pu1  bot1 {}   0 1
+    MD1  n 2    0.35 1 45.5  vss  phi2 bot1 vss  1 1
+    MH1  n 0.42 0.35 1 48.1  vss  runb bot1 vss  1 1
 }
-foreach {name kind w l x source gate drain ring strap up} $left {
-    transistor $name $kind $w $l -$x 1 $source $gate $drain $ring $strap $up
-    transistor [string map {1 2} $name] $kind $w $l $x -1 [partner $source] [partner $gate] \
+foreach {name kind w l nf x source gate drain ring strap up} $left {
+    transistor $name $kind $w $l $nf -$x 1 $source $gate $drain $ring $strap $up
+    transistor [string map {1 2} $name] $kind $w $l $nf $x -1 [partner $source] [partner $gate] \
         [partner $drain] [partner $ring] $strap $up
 }
 
 # isolated p-well on in for both halves; its ring merges with the n-wells of the switch pfets, on out
-box [um -6.9] [um -2.8] [um 6.9] [um 2.8]
+box [um -6.9] [um -3.3] [um 6.9] [um 3.3]
 sky130::deep_nwell_draw
 
 # the four rings joined in li, tapped to in on the outer side of MN1 and MN2
@@ -169,20 +184,20 @@ foreach x {-5.32 5.32} {
 }
 
 # shared devices: MX in a p-well on out, whose ring merges with the n-wells of MRP2 and MT on h
-transistor MRA p 0.42 1    -17.2  1 vout run  runb vout 1 1
-transistor MRB n 0.42 0.35 -20.2  1 vss  run  runb vss  1 1
-transistor MX  n 0.42 0.35 17.115 1 out  gn1  x    out  1 1
-transistor MT  p 0.42 1    21.33  1 h    gp1  x    h    1 1
+transistor MRA p 0.42 1    1 -17.2  1 vout run  runb vout 1 1
+transistor MRB n 0.42 0.35 1 -20.2  1 vss  run  runb vss  1 1
+transistor MX  n 0.42 0.35 1 17.115 1 out  gn1  x    out  1 1
+transistor MT  p 0.42 1    1 21.33  1 h    gp1  x    h    1 1
 box [um 14.715] [um -2.6] [um 19.515] [um 2.6]
 sky130::deep_nwell_draw
 
 # gate and well capacitors
 small_cap CP1 10 -8.55 1  gp1 nb1
-small_cap CN1 6 -2.85 1  gn1 b2
-small_cap CN2 6 2.85  -1 gn2 b1
+small_cap CN1 11 -2.85 1  gn1 b2
+small_cap CN2 11 2.85  -1 gn2 b1
 small_cap CP2 10 8.55  -1 gp2 nb2
 small_cap CX  1 16.8  1  x   b1
-small_cap CD  3 24.68 1  x   out
+small_cap CD  7 24.68 1  x   out
 small_cap CH  2 33.9  1  h   out
 
 # flying capacitors

@@ -157,3 +157,10 @@ Each item below is one recorded attempt on the rows named; the runs are developm
 - **Stock flow.** The 1 ns clock uncertainty also applied to hold, and the flow inserted 78 dlygate4sd3_1 hold buffers, each about 5 us at 0.8 V, ss, 0 C. The path (stable_count[0] through 8 delay cells and 7 gates to config_now[1]) captured only from 1.1 V (margin +213 ns; -205 ns at 1.0 V, -3911 ns at 0.9 V).
 - **Hold uncertainty 0.1 ns, long-channel cells unused.** No delay cells; the path is 19.9 ns at the slow library and captures from 1.0 V (+245 ns; -40 ns at 0.9 V). Taken: flow rows hold (hold slack 0.383 and 0.106 ns at the slow and fast libraries), and the energy a clock rises from 2.67 to 2.90 pJ.
 - **Open.** At 0.8 V the 167 ns clock pulse dies in the routed clock tree, because the cells' hvt pfets pull up far more slowly than their nfets pull down (a clkbuf_4 tree loses it too), and the path's logic alone takes 1.8 us there, so about 0.5 MHz at most. Holding the controller in reset below about 1.1 V, or dividing its clock, would be the fix; neither is built.
+
+### Pump cell redrawn to the drive sizes (rows function_corners, vout_range, vout_held_3s, cell rows)
+
+- **Redraw.** MN1/MN2 2 um, CN1/CN2 11 units, CD 7 units, MU1/MU2 4 um in two fingers, with vgrail's capacitors tripled and runen's MPC at L = 2 um and its buffers at L = 1 um, the schematic sizes of the drive attempts above. The 11-unit CN columns ran into the flying capacitors' straps (capm.11, capm.2b_a), so the flying capacitors moved up 4.1 um, and the deep n-well under MN grew for nwell.5a/7. Array sign-off passes (cell_ron_drawn 16.1 kOhm at tt).
+- **Result (development runs, extracted core, 10 uA).** tt 0.36 V 0.992 V (was 0.915 V), tt 0.375 V 1.026 V, tt 0.5 V 1.377 V and 43.9%, ss 0.5 V 1.370 V and 29.1%, ff 0.36 V 1.110 V (was 0.821 V), ff 0.5 V 1.344 V and 28.5% (was 0.822 V and 20.8%), ff 0.65 V 1.795 V. At ff runen now releases at 0.8 V of VOUT on a slow ramp; the old one released only near 1.3 V, which is why run fell at ff with VOUT at 1.2 to 1.6 V. Cell rows: 22.7 kOhm at ss, 74.2 nA reverse at ff, 0.960 pJ at tt (was 0.899 pJ).
+- **Still short at ss, 0.36 V.** 4S gives 0.757 V after 80 us and still falls (0.890 V with the schematic cell), 3S held 0.772 V, with the clock at 0.44 MHz. With the output rail at 0.75 V the drawn cell's resistance at ss is 95.2 kOhm against 36.5 kOhm on its schematic: its boosts are 30 to 60 mV short (extracted gn 24 fF, gp 26 fF), its low top plate refills only to 0.348 V of 0.360 V within the half period, and each plate rise draws about 0.7 pC from vin, 1.43 pC a period against 0.004 pC on the schematic. The cause of that charge was not found.
+- **Fault.** The boost capacitors at 2 units now give 36.9 kOhm at ss, under the 37 kOhm limit, so the planted fault draws them at 1 unit (210 kOhm).
