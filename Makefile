@@ -43,7 +43,7 @@ rtl:
 	bash tools/build_rtl.sh
 
 # controller through the stock OpenROAD flow; its energy a clock is committed as flow/controller_energy.txt
-flow build/flow/controller_energy.txt: rtl/controller.sv flow/config.mk flow/controller.sdc flow/report.tcl benches/flow.sh
+flow build/flow/controller_energy.txt: rtl/controller.sv flow/config.mk flow/controller.sdc flow/report.tcl flow/load.tcl benches/flow.sh
 	SIGNOFF_DIR=build/flow/run bash benches/flow.sh build/flow/controller_energy.txt
 
 logic:

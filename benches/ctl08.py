@@ -149,12 +149,16 @@ def sensitise(function, pin, known, free, output_rise):
     raise measure.MeasureError(f"no side-pin values pass {pin} through '{function}' as the report has it")
 
 
-def read_verilog(path):
+def read_text(path):
     try:
         with open(path) as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
         raise measure.MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+
+def read_verilog(path):
+    text = read_text(path)
     instances = {}
     for found in re.finditer(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\\\S+\s|\w+)\s*\((.*?)\);", text, re.MULTILINE | re.DOTALL):
         cell, name, body = found.group(1), found.group(2).strip().lstrip("\\"), found.group(3)
@@ -167,11 +171,7 @@ def read_verilog(path):
 
 def read_spef(path):
     """Total routed capacitance of every net in F."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise measure.MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    text = read_text(path)
     unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\w+)", text, re.MULTILINE)
     scale = {"PF": 1e-12, "FF": 1e-15}.get(unit.group(2).upper()) if unit else None
     if scale is None:
@@ -187,11 +187,7 @@ def read_spef(path):
 
 
 def read_subckts(path, wanted):
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise measure.MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    text = read_text(path)
     bodies, ports = {}, {}
     for found in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)\n.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE):
         if found.group(1) in wanted:
@@ -403,8 +399,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"ctl08: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.main(main)

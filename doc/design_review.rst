@@ -180,7 +180,7 @@ Findings R1 to R19 come from the review of the plan before design work, R20 to R
      - The controller must work from 0.9 V to leave 2S, but its timing is checked only at the 1.28 V library.
      - Routed critical paths are to be simulated as transistors at ss, 0 C, 0.8 V.
      - transistor run of the routed controller's paths
-     - Not built; listed in signoff/pending (controller_at_0v8).
+     - Miss: at 0.8 V, ss, 0 C the 3 MHz clock pulse dies in the routed clock tree, so the ctl08 bench gives no figure; at 1.0 V it captures with 244.6 ns of margin (ctl08 bench, development runs). Row controller_margin_0v8 stays in signoff/pending.
    * - S5
      - major
      - A clock bench that runs only band ends misses a frequency peak inside a band.

@@ -1,11 +1,5 @@
 # one corner's Liberty at a time, as sign-off judges it
-set results $::env(RESULTS)
-
-read_db $results/6_final.odb
-read_liberty $::env(CORNER_LIB)
-read_sdc $results/6_final.sdc
-read_spef $results/6_final.spef
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] load.tcl]
 
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4

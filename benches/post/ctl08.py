@@ -175,8 +175,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"ctl08: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.main(main)

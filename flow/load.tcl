@@ -1,0 +1,8 @@
+# the routed controller with one corner's Liberty and its parasitics
+set results $::env(RESULTS)
+
+read_db $results/6_final.odb
+read_liberty $::env(CORNER_LIB)
+read_sdc $results/6_final.sdc
+read_spef $results/6_final.spef
+set_propagated_clock [all_clocks]

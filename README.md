@@ -76,11 +76,11 @@ PCE and input power count everything drawn from the VIN pin plus the controller'
 |---|---|
 | `make sim` | the whole circuit at tt and 0.50 V into 150 kOhm and 100 pF, from near its operating point; prints output voltage, PCE at the input pins, ripple and clock frequency. `make sim CORNER=ss VIN=0.40` runs another corner and input. |
 | `make test` | what CI runs: builds the netlists, the layouts and the co-simulated controller, runs the project's own tests, runs `signoff run signoff/array.toml` and `signoff run signoff/yerlo.toml` whole, and prints signoff/pending |
-
 | `make model` | the error-budget model at tt, ss and ff: block runs at each corner give its parameters, and it writes the input sweep from 0.36 to 0.65 V in 10 mV steps, at 10 uA and at no load, into build/model |
 | `make datasheet` | writes doc/datasheet.md and its plots from the last sign-off run (`make signoff`) and the model's sweeps |
 | `make flow` | the controller through the kit's stock OpenROAD flow (sky130hd, slow and fast libraries, 5% derate), its slacks, and its energy a clock into build/flow/controller_energy.txt |
 | `make logic` | the controller against its reference model with random sequences from fixed seeds, the directed test and the reset test, in Icarus |
+| `make review` | the review runs of the whole circuit outside CI (source steps into the top band at tt and ff, the input ramp through the 4S/3S threshold with no load at ff, a brown-out at each corner), each into build/review/NAME.log |
 
 `make clock`, `make detector`, `make step` and `make pump_cell` run one block bench at `CORNER` (default tt). `make layout` writes the drawn cells' GDS into build/gds, `make layout-png` renders doc/pump_cell_layout.png from it, and `make schematic-svg` writes doc/pump_cell_schematic.svg.
 
@@ -90,7 +90,16 @@ The model (model/yerlo.py) gives each configuration's output as its open-circuit
 
 The controller's bench (benches/logic.sh) runs the RTL against a reference model written from its behaviour (tests/rtl/controller_model.sv), clock by clock, through directed sequences and twelve random sequences of lo1, lo2, force and reset from fixed seeds, and a reset test that counts unknown outputs once reset is asserted. The flow bench (benches/flow.sh) runs the stock OpenROAD flow on sky130hd with the slow (ss, -40 C, 1.28 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate at a 300 ns clock, and reads the router's violations and each corner's setup and hold slack with one library loaded at a time.
 
-Planted faults, each a patch in tests/faults applied by the sign-off to a copy of the project: the force rule inverted (caught by logic_bench), the pump cell's nfet boost capacitors drawn at two units where the schematic has six (caught by cell_ron_slow, and it moves the model's fast-switching resistance), and a missing via on the pump cell's input (caught by LVS in signoff/array.toml). The second circuit fault is not planted yet (signoff/pending).
+Planted faults, each a patch in tests/faults applied by the sign-off to a copy of the project:
+
+| fault | slip | caught by |
+|---|---|---|
+| force_rule_inverted | the controller grants a forced request only when it asks for at least as many stages as the detector | logic_bench |
+| boost_cap_small | the pump cell's nfet boost capacitors drawn with one MIM unit where the schematic has eleven, which raises the cell's on resistance, a parameter of the model | cell_ron_slow |
+| cell_phase_swapped | one pump cell's phi1 and phi2 crossed on its instance in the array | pce_extracted |
+| pump_cell_missing_via | a missing via on the pump cell's input | LVS (signoff/array.toml) |
+
+The controller_margin_0v8 row (ctl08 bench) simulates the routed controller's longest register path with both flops and their clock-tree branches as the kit's cell netlists at 0.8 V, ss, 0 C and a 3 MHz clock, with the routed wire capacitance and the Liberty pin capacitances as loads.
 
 ## Tools
 
