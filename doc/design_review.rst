@@ -83,8 +83,8 @@ Findings R1 to R19 come from the review of the plan before design work, R20 to R
      - minor
      - A light load at the top of the 4S band gives 1.975 V with the threshold at its upper tolerance.
      - Thresholds are centred (0.375 to 0.388 V over 30 samples), and ovskip stops the phases above 1.93 V.
-     - input ramp through 0.38 V at ff with no load
-     - Not run; listed in signoff/pending (threshold_light_load_ff).
+     - input ramp through 0.38 V at ff with no load (`make light_ff`)
+     - Miss: the output sits at 1.28 V in 4S at 0.38 V, then rises to 3.46 V within about 0.3 us at 17.2 us while the pin supplies only 130 uA, which cannot charge 100 pF that fast; ovskip trips, lo1 falls and the output settles at 1.37 V in 3S (development run). The jump takes energy that no source in the bench supplies, so it is either a simulator fault or an unmodelled path; it is not explained yet, and threshold_light_load_ff stays in signoff/pending.
    * - R13
      - minor
      - The controller runs from 0.8 to 1.95 V, below every sky130_fd_sc_hd library.
@@ -150,7 +150,7 @@ Findings R1 to R19 come from the review of the plan before design work, R20 to R
      - A source step from 0.37 to 0.65 V in 4S drives VOUT past 1.95 V for about 10 us.
      - ovskip stops the phases while VOUT is above 1.93 V.
      - whole bench at tt and ff, source stepped 0.37 to 0.65 V and 0.44 to 0.65 V, highest VOUT and boosted gate drive
-     - ovskip trips at 1.928 to 1.930 V rising at tt, ss and ff (ovskip bench); the whole-circuit steps are not run (vout_limiter in signoff/pending). The whole bench now prints vout_peak and vgs_boost_max for them.
+     - ovskip trips at 1.914, 1.916 and 1.908 V rising at tt, ss and ff (ovskip bench). The whole bench had started ovskip's divider tap at 0 V, so ovskip never tripped in a whole run; with the tap started at its ratio and the divider's top capacitor over-compensated, the step from 0.37 V at 10 uA peaks at 2.003 V at tt (2.160 V before the capacitor change), with at most 1.885 V on a boosted gate (`make limiter_37_load_tt`, development run). At ff the same step ends at 3.39 V with current flowing back into the source, held by a path that no source in the bench supplies (`make limiter_37_load_ff`); as for R12 it is not explained yet. The 0.44 V steps and the 150 kOhm loads were not run. vout_limiter stays in signoff/pending.
    * - R24
      - major
      - With the ring's p-wells on vosc, the frequency changes fourfold in about 40 mV.
@@ -168,7 +168,7 @@ Findings R1 to R19 come from the review of the plan before design work, R20 to R
      - After a brown-out in 4S or 3S, run falls, the controller has no clock and keeps its state.
      - run low holds the controller in reset, which gives 2S and the 4S source path.
      - dropout and recovery with RST_N high
-     - Fixed in the controller and covered by the directed Icarus test; the dropout run is not run (brownout_recovery).
+     - Fixed in the controller and covered by the directed Icarus test. Whole circuit at 0.5 V into 150 kOhm, the source dipped to 0.1 V for 20 us with RST_N high (`make brownout_tt`, `brownout_ss`, `brownout_ff`, development runs): the output falls to 0.312, 0.115 and 0.212 V and recovers to 1.395, 1.495 (still rising at 100 us) and 1.343 V at tt, ss and ff.
    * - S3
      - major
      - A 0.37 to 0.65 V input step in 4S at light load drives VOUT towards 2.4 V.
