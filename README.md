@@ -2,7 +2,7 @@
 
 Yerlo is a fully integrated step-up charge pump on SKY130 for a batteryless sensor chip. It takes 0.36 to 0.65 V from a small photovoltaic or thermoelectric harvester and delivers 10 uA at 1.0 to 1.95 V. Twelve cross-coupled pump cells are regrouped by transmission-gate switches into four stages in three paths below 0.38 V, three stages in four paths up to 0.47 V, and two stages in six paths above, so the output stays within the rating of the 1.8 V devices. The pump clock comes from a dynamic source-fed ring oscillator. The ring runs from a source (ovc) that falls back as the input climbs and tracks process, which bounds its frequency.
 
-The cells' gate drive comes from the output. A level shifter lifts the ring's clock to VOUT, the non-overlap generator (noc) makes the bottom-plate phases and the boost phases on VOUT, and each cell boosts its charge-transfer switches through small MIM capacitors, with each pfet's off level made in the cell above its own output. The bottom-plate drivers stay on the input rail, so the flying capacitors still swing exactly 0 to VIN; their pull-ups and the input switches take their gates from VG, about VIN + min(VOUT, 1.1 V), made by a small doubler (vgrail). A starter with its own ring and gate rail lifts VOUT from rest, and an over-voltage skip (ovskip) stops the phases above 1.93 V.
+The cells' gate drive comes from the output. A level shifter lifts the ring's clock to VOUT, the non-overlap generator (noc) makes the bottom-plate phases and the boost phases on VOUT, and each cell boosts its charge-transfer switches through small MIM capacitors, with each pfet's off level made in the cell above its own output. The bottom-plate drivers stay on the input rail, so the flying capacitors still swing exactly 0 to VIN; their pull-ups and the input switches take their gates from VG, about VIN + min(VOUT, 1.1 V), made by a small doubler (vgrail). A starter with its own ring and gate rail lifts VOUT from rest, and an over-voltage skip (ovskip) stops the phases above about 1.91 V.
 
 ```
  harvester     VIN (pin)
@@ -21,54 +21,55 @@ The cells' gate drive comes from the output. A level shifter lifts the ring's cl
 
 <img src="doc/pump_cell_layout.png" alt="pump_cell layout" width="240" align="right">
 
-The drawn pump cell (right, 102 x 387 um, both 24 pF flying capacitors as mirrored arrays of MIM units) and the three switches are drawn by the Magic scripts in layout/ Its schematic is in doc/pump_cell_schematic.svg. The input detector (a res_xhigh_po divider and two hysteretic comparators against VREF = 0.30 V) and the SystemVerilog controller run from VOUT. The controller debounces the detector for 8 pump clocks, steps one configuration at a time, and is held in reset (two stages, strongest oscillator source path) while RST_N is low or while VOUT is too low for the switch drivers.
+The drawn pump cell (right, 102 x 391 um, both 24 pF flying capacitors as mirrored arrays of MIM units) and the three switches are drawn by the Magic scripts in layout/. Its schematic is in doc/pump_cell_schematic.svg. The input detector (a res_xhigh_po divider and two hysteretic comparators against VREF = 0.30 V) and the SystemVerilog controller run from VOUT. The controller debounces the detector for 8 pump clocks, steps one configuration at a time, and is held in reset (two stages, strongest oscillator source path) while RST_N is low or while VOUT is too low for the switch drivers.
 
 ## Results
 
-The whole-circuit figures below come from the sign-off run `signoff run signoff/yerlo.toml` made by `.ci/run` in a clean clone of commit 00ece04 (third pass: ovc's switched shunt, the third starter, the controller's routed power, the model, logic and flow benches). Its verdict was SIGNOFF FAIL only because pce_corners at ff (20.8%, after the controller's routed power replaced the 0.5 uW stand-in) was missing from that commit's pending list; every other failing row was on it, the three planted faults were caught, and the row was added to signoff/pending afterwards. A second clean-clone `.ci/run` on commit 12d4816 (pending list and review mends only) gave the same figures, SIGNOFF PASS for signoff/array.toml, SIGNOFF OPEN for signoff/yerlo.toml (every failing row on the pending list, 23 of 33 rows met, both faults caught) and exit 0, in about 42 minutes on 8 cores. Rows marked 'earlier run' keep the figures of the clean-clone run of commit 24a73f9 for blocks this pass left unchanged. The whole .ci/run took about 40 minutes on 8 cores (build with the flow 3 minutes, the yerlo spec check 35 minutes), over the 30-minute target.In every whole-circuit run the drawn core (pump_cell, sw_link, sw_out, sw_in) is its capacitance extraction and every other block its schematic ("extracted core"). The corners are tt at 27 C with a 0.50 V input, ss at 0 C with 0.36 V and low R and C, and ff at 70 C with 0.65 V and high R and C. signoff/pending gives the reason for every row that is not met. `signoff run signoff/array.toml` gave SIGNOFF PASS in the same clean clone of 00ece04: DRC (Magic and KLayout), LVS and extraction on all four cells, 16.9 kOhm for the drawn cell at tt (at most 33), and its planted layout fault caught by LVS.
+The figures below come from `signoff run signoff/yerlo.toml` run in the main tree after the pump cell's redraw (started on commit 4408578; the commits up to 5e331e7 change only the flow scripts' layout, the ctl08 bench's file reading, the pending list and the documents), and `.ci/run` in a clean clone of commit 5e331e7 is the record of the landing (see the closing lines of this section). The verdict was SIGNOFF OPEN: 25 of 34 rows met, every failing row on signoff/pending, and all three faults of signoff/yerlo.toml caught. `signoff run signoff/array.toml` gave SIGNOFF PASS on the redrawn cell in a development run (DRC in Magic and KLayout, LVS, extraction, cell_ron_drawn 16.1 kOhm at tt, its layout fault caught). In every whole-circuit run the drawn core (pump_cell, sw_link, sw_out, sw_in) is its capacitance extraction and every other block its schematic ("extracted core"); the sign-off's table calls such a row "met on the schematic" because not every block is drawn. The corners are tt at 27 C with a 0.50 V input, ss at 0 C with 0.36 V and low R and C, and ff at 70 C with 0.65 V and high R and C.
 
 | row | condition | limit | tt | ss | ff | netlist | status |
 |---|---|---|---|---|---|---|---|
-| function_typical | whole circuit, 10 uA | 1.0 to 1.95 V | 1.354 V | | | extracted core | met |
-| function_corners | 10 uA at each corner's input | 1.0 to 1.95 V | 1.354 V | clock stops | 1.007 V | extracted core | pending (ss) |
-| vout_range | 10 uA at 0.36, 0.375, 0.465, 0.475, 0.65 V | 1.0 to 1.95 V | 0.915, 0.896, 1.276, 1.295, 1.823 V | clock stops, clock stops, 1.048, 1.041, 1.806 V | 0.835, 0.821, 0.822, (0.475 V not read), 1.007 V | extracted core | pending |
-| vout_held_3s | 3S forced at 0.36 V, 10 uA | 1.0 to 1.95 V | 0.725 V | clock stops | 0.844 V | extracted core | pending |
-| vout_held_2s | 2S forced at 0.445 V, 10 uA | 1.0 to 1.95 V | 1.187 V | 1.023 V | 0.823 V | extracted core | pending (ff) |
-| pce_extracted | 0.5 V, 10 uA, with the routed controller's power | 40% at least | 42.0% | | | extracted core | met |
-| pce_corners | 0.5 V, 10 uA | 25% at least | 42.0% | 31.9% | 20.8% | extracted core | pending (ff) |
+| function_typical | whole circuit, 10 uA | 1.0 to 1.95 V | 1.384 V | | | extracted core | met |
+| function_corners | 10 uA at each corner's input | 1.0 to 1.95 V | 1.384 V | 0.823 V | 1.780 V | extracted core | pending (ss) |
+| vout_range | 10 uA at 0.36, 0.375, 0.465, 0.475, 0.65 V | 1.0 to 1.95 V | 0.997, 1.024, 1.296, 1.316, 1.830 V | 0.823, 0.927, 1.610, 1.270, 1.823 V | 1.110, 1.130, 1.523, 1.262, 1.780 V | extracted core | pending (tt and ss at 0.36 V, ss at 0.375 V) |
+| vout_held_3s | 3S forced at 0.36 V, 10 uA | 1.0 to 1.95 V | 0.927 V | 0.760 V | no figure (clock stops) | extracted core | pending |
+| vout_held_2s | 2S forced at 0.445 V, 10 uA | 1.0 to 1.95 V | 1.220 V | 1.163 V | 1.167 V | extracted core | met |
+| pce_extracted | 0.5 V, 10 uA, with the routed controller's power | 40% at least | 41.2% | | | extracted core | met |
+| pce_corners | 0.5 V, 10 uA | 25% at least | 41.2% | 30.2% | 27.7% | extracted core | met |
 | clock_ratio | highest over lowest clock over every band, rails down to 0.8 V | 4 at most | 1.39 | 1.57 | 1.74 | schematic | met |
-| threshold_low | rising, 30 mismatch samples | 0.365 to 0.395 V | 0.375 to 0.388 V | 0.375 to 0.388 V | 0.375 to 0.387 V | schematic | met (earlier run) |
-| threshold_high | rising, 30 mismatch samples | 0.455 to 0.485 V | 0.461 to 0.476 V | 0.461 to 0.476 V | 0.461 to 0.476 V | schematic | met (earlier run) |
-| step_settle | 0.45 V source step from rest and reset, 150 kOhm | 50 us at most | 34.6 us (settles at 1.125 V) | starter never releases, settles at 0.970 V | starter never releases, settles at 0.778 V | extracted core | pending (ss, ff) |
-| noload_power | 0.5 V, no load, with the controller's power | 8 uW at most | 15.3 uW | | | extracted core | pending |
-| logic_bench, logic_reset | reference model, 37150 clocks compared; reset test | 0 at most | 0, 0 | | | RTL | met in `signoff sim signoff/yerlo.toml logic` |
-| flow_* | router violations; setup and hold slack at ss_n40C_1v28 and ff_n40C_1v95 | 0; above 0 ns | 0; 227.4, 9.62 ns (slow); 238.0, 0.124 ns (fast) | | | routed | met in `signoff sim signoff/yerlo.toml flow` |
-| model_agreement | model against the whole circuit, 4S, 3S, 2S forced | 3% at most | 85.4% (2S alone 0.3%) | no figure (clock stops) | 92.8% | model and extracted core | pending |
-| pce_stretch | 0.5 V, 10 uA | 50% at least | 42.0% | | | extracted core | stretch, missed |
-| cell_ron_slow | pump cell, 0.36 V, output at 1.0 V | 37 kOhm at most | | 30.1 kOhm | | extracted | met (earlier run) |
-| cell_reverse_fast | pump cell, 0.5 V, 1 MHz, pumping | 100 nA at most | | | 24.8 nA | extracted | met (earlier run) |
-| cell_energy_typical | pump cell, no load, a period | 0.36 pJ at most | 0.899 pJ | | | extracted | pending (earlier run) |
-| phases_gap_slow, phases_margin_slow | 10 mismatch samples | above 0 ns | | gap 18.5 to 21.7 ns; margin -9.1 to 20.0 ns | | schematic | gap met, margin pending (earlier run) |
-| clock floors and ceilings | 4S, 3S at 0.36 V, 2S at 0.445 V at ss (rails 1.0 V); 2S at 0.5 V at tt; anywhere at ff (rails 1.95, 1.0, 0.8 V) | 1.25, 1.0, 0.6 MHz at least; 1.2 and 3 MHz at most | 1.112 MHz | 1.403, 1.270, 1.419 MHz | 2.676 MHz | schematic | met |
-| clock_start | output rail at the first boost as it ramps from rest | 0.8 V at most | 0.563 V | 0.702 V | 0.408 V | schematic | met (earlier run) |
-| ovskip_trip | rising output at which the phases stop | 1.85 to 1.95 V | 1.930 V | 1.928 V | 1.928 V | schematic | met in `signoff sim signoff/yerlo.toml ovskip` of this revision; not judged in the clean-clone run (no written reason then) |
-| clock_gap | phase gap at 10 and 90% of the rail, every band | above 0 ns | 7.5 ns | 19.5 ns | 8.8 ns | schematic | figures of the clean-clone run's clock bench; not judged there (no written reason then) |
+| threshold_low | rising, 30 mismatch samples | 0.365 to 0.395 V | | | | schematic | met, 0.374 to 0.388 V over all corners |
+| threshold_high | rising, 30 mismatch samples | 0.455 to 0.485 V | | | | schematic | met, 0.461 to 0.476 V over all corners |
+| step_settle | 0.45 V source step from rest and reset, 150 kOhm | 50 us at most | 48.6 us (settles at 1.293 V) | releases at 64.9 us, no figure | no release, settles at 0.755 V | extracted core | pending (ss, ff) |
+| noload_power | 0.5 V, no load, with the controller's power | 8 uW at most | 18.1 uW | | | extracted core | pending |
+| logic_bench, logic_reset | reference model; reset test | 0 at most | 0, 0 | | | RTL | met |
+| flow_* | router violations; setup and hold slack at ss_n40C_1v28 and ff_n40C_1v95 | 0; above 0 ns | 0; 230.2, 0.383 ns (slow); 238.2, 0.106 ns (fast) | | | routed | met |
+| model_agreement | model against the whole circuit, 4S, 3S, 2S forced | 3% at most | 77.2% (2S alone 0.6%) | 51.6% | 32.2% | model and extracted core | pending |
+| pce_stretch | 0.5 V, 10 uA | 50% at least | 41.2% | | | extracted core | stretch, missed |
+| vce_stretch | model, 0.40 V | 90% at least | 83.8% | 84.9% | 85.6% | model | stretch, missed |
+| cell_ron_slow | pump cell, 0.36 V, output at 1.0 V | 37 kOhm at most | | 22.7 kOhm | | extracted | met |
+| cell_reverse_fast | pump cell, 0.5 V, 1 MHz, pumping | 100 nA at most | | | 74.2 nA | extracted | met |
+| cell_energy_typical | pump cell, no load, a period | 0.36 pJ at most | 0.960 pJ | | | extracted | pending |
+| phases_gap_slow, phases_margin_slow | 10 mismatch samples | above 0 ns | | gap 18.5 to 21.7 ns; margin -9.1 to 20.0 ns | | schematic | gap met, margin pending |
+| ovskip_trip | rising output at which the phases stop | 1.85 to 1.95 V | 1.914 V | 1.916 V | 1.908 V | schematic | met |
+| clock floors and ceilings | 4S, 3S at 0.36 V, 2S at 0.445 V at ss; 2S at 0.5 V at tt; anywhere at ff | 1.25, 1.0, 0.6 MHz at least; 1.2 and 3 MHz at most | 1.112 MHz | 1.403, 1.270, 1.419 MHz | 2.676 MHz | schematic | met |
+| clock_gap, clock_start | phase gap every band; output rail at the first boost | above 0 ns; 0.8 V at most | 9.5 ns | 20.6 ns; 0.702 V | 11.0 ns | schematic | met |
+| controller_margin_0v8 | routed controller's longest path as transistors, ss, 0 C, 0.8 V, 3 MHz | above 0 ns | | no figure (clock pulse lost in the clock tree); 244.6 ns at 1.0 V in a development run | | routed, transistors | pending |
 
-PCE and input power count everything drawn from the VIN pin plus the controller's power, its post-route energy a pump clock from the stock flow (flow/controller_energy.txt, 2.67 pJ at tt and 1.8 V) scaled to the run's clock and output rail. `make sim` was not run on this revision.
+PCE and input power count everything drawn from the VIN pin plus the controller's power, its post-route energy a pump clock from the stock flow (flow/controller_energy.txt, 2.90 pJ at tt and 1.8 V) scaled to the run's clock and output rail (1.98 uW at tt, 0.5 V, 10 uA). The spec check took 54 minutes in the main tree with four review runs beside it. `make sim` was not run on this revision.
 
 | block figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| clock at 2S, 0.5 V; highest anywhere (MHz) | 1.114; 2.058 | 1.746; 2.168 | 0.981; 2.859 | clock bench, sign-off run |
-| vosc spread over all bands | 33.7 mV | 32.8 mV | 53.0 mV | clock bench, sign-off run |
-| phase gap and boost margin at 10 and 90% of the rail | 7.5, 7.1 ns | 19.5, 18.7 ns | 8.8, 8.9 ns | clock bench, sign-off run |
-| clock chain current from the output rail | 2.54 uA | 2.19 uA | 8.78 uA | clock bench, sign-off run |
-| pump cell output resistance (extracted) | 16.9 kOhm | 30.1 kOhm | 14.7 kOhm (0.5 V) | pump_cell bench, sign-off run |
-| pump cell energy a period, input and output rail (extracted) | 0.139 + 0.760 pJ | 0.072 + 0.351 pJ | 0.138 + 1.319 pJ (0.5 V) | pump_cell bench, sign-off run |
-| boosted drive on the cell's nfet and pfet (extracted) | 1.29, 1.00 V | 0.84, 0.68 V | 1.71, 1.34 V (0.5 V) | pump_cell bench, sign-off run |
-| detector hysteresis, 30 samples | 7.2 to 8.5 mV | 6.0 to 6.9 mV | 7.4 to 9.4 mV | detector bench, development run |
-| ovskip trip, rising and falling | 1.930, 1.862 V | 1.928, 1.870 V | 1.928, 1.856 V | ovskip bench, development run |
-| starter: output 10 us after a 0.45 V step; release | 0.826 V; 24.3 us at 0.98 V | 0.166 V; none | 0.739 V; none | starter bench, development run |
-| highest boosted gate-source voltage, no load | 1.53 V | | | whole bench, sign-off run |
+| clock at 2S, 0.5 V; highest anywhere (MHz) | 1.112; 1.788 | 1.738; 2.132 | 1.178; 2.676 | clock bench, sign-off run |
+| 0.8 V rail floors, 4S, 3S, 2S (MHz) | 0.704, 0.573, 0.649 | 0.683, 0.549, 0.672 | 1.306, 0.814, 1.091 | clock bench, sign-off run |
+| vosc spread over all bands | 16.4 mV | 31.3 mV | 42.3 mV | clock bench, sign-off run |
+| clock chain current from the output rail | 2.47 uA | 2.28 uA | 8.71 uA | clock bench, sign-off run |
+| pump cell output resistance (extracted) | 16.1 kOhm | 22.7 kOhm | 14.2 kOhm (0.5 V) | pump_cell bench, sign-off run |
+| pump cell energy a period, input and output rail (extracted) | 0.138 + 0.822 pJ | 0.072 + 0.383 pJ | 0.139 + 1.411 pJ (0.5 V) | pump_cell bench, sign-off run |
+| boosted drive on the cell's nfet and pfet (extracted) | 1.37, 1.11 V | 0.89, 0.75 V | 1.79, 1.46 V (0.5 V) | pump_cell bench, sign-off run |
+| ovskip trip, rising and falling | 1.914, 1.877 V | 1.916, 1.881 V | 1.908, 1.874 V | ovskip bench, sign-off run |
+| highest boosted gate-source voltage, 10 uA | 1.28 V (0.5 V) | | 1.70 V (0.65 V) | whole bench, sign-off run |
+
+Review runs outside CI (`make review` targets, development runs on this revision): a 20 us brown-out to 0.1 V at 0.5 V into 150 kOhm recovers at every corner (1.395, 1.495 and 1.343 V at tt, ss and ff); the source step from 0.37 to 0.65 V at 10 uA peaks at 2.003 V at tt, over the 1.95 V limit; at ff that step, and the no-load ramp through 0.38 V, end with the output near 3.4 V in a way that no source in the bench can supply, which is not explained yet (doc/design_review.rst, R12 and R23).
 
 ## Set-up
 
