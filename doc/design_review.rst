@@ -24,7 +24,7 @@ Findings R1 to R19 come from the review of the plan before design work, R20 to R
      - Reset gives 2S, which delivers about 0.9 V at 0.36 V and 10 uA, so a detector needing 0.95 V never lets the controller leave 2S.
      - Detector, switch drivers, level shifter, noc and controller work from VOUT = 0.8 V at ss, 0 C; the boosted cell and VG make 2S stronger at low VOUT.
      - whole circuit at ss, 0 C, 0.36 V, 10 uA from reset
-     - Miss. The whole bench at ss, 0.36 V starts from reset in the sign-off run: 2S there delivers less than the load and the output domain, the output decays below 0.7 V before the debounce reaches 3S, and the clock stops (function_corners in signoff/pending). The array alone in 2S at ss, 0.36 V delivers at most 9.45 uA (array bench). Third pass: with the pump cell resized on its schematic (switch nfet 2 um, boost capacitors of 11 units, off-level capacitor of 7 units, pull-up 4 um) and vgrail and runen resized, the whole circuit at ss, 0.36 V no longer collapses and settles at 0.890 V in 4S after 80 us (development run, pump cell as schematic); the drawn cell was not redrawn, so the sign-off run still uses the old cell (doc/failures.md, 'Drive at low output').
+     - Miss. The whole bench at ss, 0.36 V starts from reset in the sign-off run: 2S there delivers less than the load and the output domain, the output decays below 0.7 V before the debounce reaches 3S, and the clock stops (function_corners in signoff/pending). The array alone in 2S at ss, 0.36 V delivers at most 9.45 uA (array bench). Third pass: with the pump cell resized on its schematic (switch nfet 2 um, boost capacitors of 11 units, off-level capacitor of 7 units, pull-up 4 um) and vgrail and runen resized, the whole circuit at ss, 0.36 V no longer collapses and settles at 0.890 V in 4S after 80 us (development run, pump cell as schematic); with the drawn cell redrawn to those sizes the whole circuit (extracted core, started in the configuration the detector picks) gives 0.823 V at ss, 0.36 V in the main-tree sign-off run, and from reset at 80 us 0.757 V and still falling, because the drawn cell loses about three times its schematic's resistance at low output (doc/failures.md, 'Pump cell redrawn'). The run from reset was not repeated on this revision.
    * - R3
      - major
      - Asking for the 2S source path in reset starves the ring while the 2S path's nfet lacks gate drive.
@@ -54,7 +54,7 @@ Findings R1 to R19 come from the review of the plan before design work, R20 to R
      - An lvt switch driven by the clock swing alone cannot serve both ss (too weak at 0.36 V) and ff (too leaky at Vgs = 0).
      - The charge-transfer switches are boosted from the VOUT-domain phases, their off levels sit above out, and the plain and forward-body-bias cells are rejected.
      - pump_cell bench: output resistance at ss, 0 C, 0.36 V, reverse current at ff, energy at tt
-     - Met on resistance and reverse current, missed on energy. Extracted boosted cell: 30.1 kOhm at ss (row cell_ron_slow, 37 kOhm), 24.8 nA back at ff, 0.5 V, 1 MHz (cell_reverse_fast, 100 nA), 0.899 pJ a period at tt (cell_energy_typical, 0.36 pJ, pending). The plain cell gave 5711 kOhm at ss.
+     - Met on resistance and reverse current, missed on energy. Extracted boosted cell as redrawn (MN 2 um, CN 11 units, CD 7 units, MU 4 um): 22.7 kOhm at ss (row cell_ron_slow, 37 kOhm), 74.2 nA back at ff, 0.5 V, 1 MHz (cell_reverse_fast, 100 nA), 0.960 pJ a period at tt (cell_energy_typical, 0.36 pJ, pending), main-tree sign-off run after the redraw. The plain cell gave 5711 kOhm at ss.
    * - R8
      - major
      - Low MIM capacitance at ss takes 20 pF drawn to 17.8 pF and removes the 4S margin.
@@ -114,7 +114,7 @@ Findings R1 to R19 come from the review of the plan before design work, R20 to R
      - Charge sharing into small bootstraps leaves too little drive, and 2S at 0.36 V collapses.
      - Boost capacitors of 6 and 10 MIM units, sized against the extracted gate nodes with their wiring.
      - pump_cell bench on the extraction at ss; whole bench at ss, 0.36 V in 2S
-     - Drive on the extracted cell at ss: 0.84 V above in on the nfets and 0.68 V below out on the pfets, 30.1 kOhm (pump_cell bench). The whole circuit in 2S at ss, 0.36 V still collapses with its output-domain load (R2).
+     - Drive on the redrawn extracted cell at ss: 0.89 V above in on the nfets and 0.75 V below out on the pfets, 22.7 kOhm (pump_cell bench, main-tree sign-off run). The whole circuit at ss, 0.36 V no longer collapses but gives 0.823 V (R2).
    * - R18
      - major
      - With run tied to the controller's reset, a reset leaves only cells 1 and 2 pumping and the controller never returns.
@@ -126,7 +126,7 @@ Findings R1 to R19 come from the review of the plan before design work, R20 to R
      - A restored pfet gate rests at Vgs = 0 and leaks 240 nA at ff.
      - Each pfet's off level is made in the cell about 0.25 VOUT above its out from its own boost phase.
      - pump_cell bench at ff, 0.5 V, reverse current while pumping
-     - Met: off level 0.48 V above out at ff (schematic), 24.8 nA back at 1 MHz on the extraction (row cell_reverse_fast).
+     - Met: 74.2 nA back at ff, 1 MHz on the redrawn extraction (row cell_reverse_fast, main-tree sign-off run); the off level at CD 7 units was not reread on its own.
    * - R20
      - blocker
      - The ring on vosc also drives a level shifter, so at ss it gives 0.6 to 0.8 MHz, and a ring sped up everywhere puts ff near 12 MHz.
@@ -144,7 +144,7 @@ Findings R1 to R19 come from the review of the plan before design work, R20 to R
      - A pfet gate on a coupling capacitor rests at Vgs = 0 at ff, and a clock-stopped bench hides the leak.
      - The off level is made per cell; the pump_cell bench reads the reverse current at the held output while pumping, in the windows where both boosts are low.
      - pump_cell bench at ff, 0.5 V, 1 and 3 MHz
-     - 24.8 nA at 1 MHz on the extraction (row cell_reverse_fast); at 3 MHz the figure reads -119 nA, because the transfer is not finished when the boost falls, so it is printed and not judged.
+     - 74.2 nA at 1 MHz on the redrawn extraction (row cell_reverse_fast); at 3 MHz the figure reads -80.3 nA, because the transfer is not finished when the boost falls, so it is printed and not judged.
    * - R23
      - major
      - A source step from 0.37 to 0.65 V in 4S drives VOUT past 1.95 V for about 10 us.
