@@ -24,7 +24,7 @@ Findings R1 to R19 come from the review of the plan before design work, R20 to R
      - Reset gives 2S, which delivers about 0.9 V at 0.36 V and 10 uA, so a detector needing 0.95 V never lets the controller leave 2S.
      - Detector, switch drivers, level shifter, noc and controller work from VOUT = 0.8 V at ss, 0 C; the boosted cell and VG make 2S stronger at low VOUT.
      - whole circuit at ss, 0 C, 0.36 V, 10 uA from reset
-     - Miss. The whole bench at ss, 0.36 V starts from reset in the sign-off run: 2S there delivers less than the load and the output domain, the output decays below 0.7 V before the debounce reaches 3S, and the clock stops (function_corners in signoff/pending). The array alone in 2S at ss, 0.36 V delivers at most 9.45 uA (array bench). Third pass: with the pump cell resized on its schematic (switch nfet 2 um, boost capacitors of 11 units, off-level capacitor of 7 units, pull-up 4 um) and vgrail and runen resized, the whole circuit at ss, 0.36 V no longer collapses and settles at 0.890 V in 4S after 80 us (development run, pump cell as schematic); with the drawn cell redrawn to those sizes the whole circuit (extracted core, started in the configuration the detector picks) gives 0.823 V at ss, 0.36 V in the main-tree sign-off run, and from reset at 80 us 0.757 V and still falling, because the drawn cell loses about three times its schematic's resistance at low output (doc/failures.md, 'Pump cell redrawn'). The run from reset was not repeated on this revision.
+     - Miss. The whole bench at ss, 0.36 V starts from reset in the sign-off run: 2S there delivers less than the load and the output domain, the output decays below 0.7 V before the debounce reaches 3S, and the clock stops (function_corners in signoff/pending). The array alone in 2S at ss, 0.36 V delivers at most 9.45 uA (array bench). Third pass: with the pump cell resized on its schematic (switch nfet 2 um, boost capacitors of 11 units, off-level capacitor of 7 units, pull-up 4 um) and vgrail and runen resized, the whole circuit at ss, 0.36 V no longer collapses and settles at 0.890 V in 4S after 80 us (development run, pump cell as schematic); with the drawn cell redrawn to those sizes the whole circuit (extracted core, started in the configuration the detector picks) gives 0.823 V at ss, 0.36 V in the main-tree sign-off run, and 0.757 V after 80 us, still falling, in a longer development run, because the drawn cell loses about three times its schematic's resistance at low output (doc/failures.md, 'Pump cell redrawn'). The run from reset was not repeated on the redrawn cell.
    * - R3
      - major
      - Asking for the 2S source path in reset starves the ring while the 2S path's nfet lacks gate drive.
