@@ -164,3 +164,8 @@ Each item below is one recorded attempt on the rows named; the runs are developm
 - **Result (development runs, extracted core, 10 uA).** tt 0.36 V 0.992 V (was 0.915 V), tt 0.375 V 1.026 V, tt 0.5 V 1.377 V and 43.9%, ss 0.5 V 1.370 V and 29.1%, ff 0.36 V 1.110 V (was 0.821 V), ff 0.5 V 1.344 V and 28.5% (was 0.822 V and 20.8%), ff 0.65 V 1.795 V. At ff runen now releases at 0.8 V of VOUT on a slow ramp; the old one released only near 1.3 V, which is why run fell at ff with VOUT at 1.2 to 1.6 V. Cell rows: 22.7 kOhm at ss, 74.2 nA reverse at ff, 0.960 pJ at tt (was 0.899 pJ).
 - **Still short at ss, 0.36 V.** 4S gives 0.757 V after 80 us and still falls (0.890 V with the schematic cell), 3S held 0.772 V, with the clock at 0.44 MHz. With the output rail at 0.75 V the drawn cell's resistance at ss is 95.2 kOhm against 36.5 kOhm on its schematic: its boosts are 30 to 60 mV short (extracted gn 24 fF, gp 26 fF), its low top plate refills only to 0.348 V of 0.360 V within the half period, and each plate rise draws about 0.7 pC from vin, 1.43 pC a period against 0.004 pC on the schematic. The cause of that charge was not found.
 - **Fault.** The boost capacitors at 2 units now give 36.9 kOhm at ss, under the 37 kOhm limit, so the planted fault draws them at 1 unit (210 kOhm).
+
+### Source steps and the light-load ramp (review runs R12, R23)
+
+- **tt.** The step from 0.37 to 0.65 V at 10 uA in 4S peaks at 2.003 V with ovskip working (2.160 V before its capacitor change), over the 1.95 V limit by 53 mV; the overshoot is the phases already in flight while the comparator decides (about 1 us at 0.1 V/us). Not mended.
+- **ff.** The same step, and the no-load ramp from 0.36 to 0.40 V, end with the output near 3.4 V: in the ramp VOUT rises 2.2 V in 0.3 us while the pin supplies 130 uA, and after the step it holds 3.39 V into 10 uA while 51 uA flows back into the source. No element of the bench can supply that energy, so the state is either a simulator fault or a path not understood; it was found in the last runs of this pass and is not explained.
