@@ -25,7 +25,7 @@ The drawn pump cell (right, 102 x 391 um, both 24 pF flying capacitors as mirror
 
 ## Results
 
-The figures below come from `signoff run signoff/yerlo.toml` run in the main tree after the pump cell's redraw (started on commit 4408578; the commits up to 5e331e7 change only the flow scripts' layout, the ctl08 bench's file reading, the pending list and the documents), and `.ci/run` in a clean clone of commit 5e331e7 is the record of the landing (see the closing lines of this section). The verdict was SIGNOFF OPEN: 25 of 34 rows met, every failing row on signoff/pending, and all three faults of signoff/yerlo.toml caught. `signoff run signoff/array.toml` gave SIGNOFF PASS on the redrawn cell in a development run (DRC in Magic and KLayout, LVS, extraction, cell_ron_drawn 16.1 kOhm at tt, its layout fault caught). In every whole-circuit run the drawn core (pump_cell, sw_link, sw_out, sw_in) is its capacitance extraction and every other block its schematic ("extracted core"); the sign-off's table calls such a row "met on the schematic" because not every block is drawn. The corners are tt at 27 C with a 0.50 V input, ss at 0 C with 0.36 V and low R and C, and ff at 70 C with 0.65 V and high R and C.
+The figures below come from `signoff run signoff/yerlo.toml` run in the main tree after the pump cell's redraw (started on commit 4408578; the commits up to 5e331e7 change only the flow scripts' layout, the ctl08 bench's file reading, the pending list and the documents), and `.ci/run` in a clean clone of commit 5e331e7 (HOME empty, the shared folder beside it) gave the same figures: exit 0 in 45.6 minutes on 8 cores (the spec check 38 minutes), over the 30-minute aim, SIGNOFF PASS for signoff/array.toml with its layout fault caught, and SIGNOFF OPEN for signoff/yerlo.toml. The verdict was SIGNOFF OPEN: 25 of 34 rows met, every failing row on signoff/pending, and all three faults of signoff/yerlo.toml caught. `signoff run signoff/array.toml` gave SIGNOFF PASS on the redrawn cell (DRC in Magic and KLayout, LVS, extraction, cell_ron_drawn 16.1 kOhm at tt, its layout fault caught). In every whole-circuit run the drawn core (pump_cell, sw_link, sw_out, sw_in) is its capacitance extraction and every other block its schematic ("extracted core"); the sign-off's table calls such a row "met on the schematic" because not every block is drawn. The corners are tt at 27 C with a 0.50 V input, ss at 0 C with 0.36 V and low R and C, and ff at 70 C with 0.65 V and high R and C.
 
 | row | condition | limit | tt | ss | ff | netlist | status |
 |---|---|---|---|---|---|---|---|
