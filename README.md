@@ -39,7 +39,7 @@ The figures below come from `signoff run signoff/yerlo.toml` run in the main tre
 | clock_ratio | highest over lowest clock over every band, rails down to 0.8 V | 4 at most | 1.39 | 1.57 | 1.74 | schematic | met |
 | threshold_low | rising, 30 mismatch samples | 0.365 to 0.395 V | | | | schematic | met, 0.374 to 0.388 V over all corners |
 | threshold_high | rising, 30 mismatch samples | 0.455 to 0.485 V | | | | schematic | met, 0.461 to 0.476 V over all corners |
-| step_settle | 0.45 V source step from rest and reset, 150 kOhm | 50 us at most | 48.6 us (settles at 1.293 V) | releases at 64.9 us, no figure | no release, settles at 0.755 V | extracted core | pending (ss, ff) |
+| step_settle | 0.45 V source step from rest and reset, 150 kOhm | 50 us at most | fails (still rising at the end of the record) | releases at 64.9 us, no figure | no release, settles at 0.755 V | extracted core | pending |
 | noload_power | 0.5 V, no load, with the controller's power | 8 uW at most | 18.1 uW | | | extracted core | pending |
 | logic_bench, logic_reset | reference model; reset test | 0 at most | 0, 0 | | | RTL | met |
 | flow_* | router violations; setup and hold slack at ss_n40C_1v28 and ff_n40C_1v95 | 0; above 0 ns | 0; 230.2, 0.383 ns (slow); 238.2, 0.106 ns (fast) | | | routed | met |
