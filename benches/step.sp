@@ -2,7 +2,7 @@ Yerlo start from rest and reset after a 0.45 V source step
 .param vin = vdd
 .param trst = 0
 .param tstep = 1u
-.param tstop = 70u
+.param tstop = 120u
 
 .include $ROOT/circuits/yerlo.spice
 .include $ROOT/circuits/array.spice
@@ -34,6 +34,7 @@ cload load 0 100p
 set num_threads=1
 save v(pin) i(vsense) v(vout) v(xdut.ck) v(xdut.xclock.vosc) v(xdut.run) v(xdut.xstarter.rel)
 save v(xdut.xarray.n1) v(xdut.xarray.o2) v(xdut.xarray.i3) v(xdut.phi1) v(xdut.xarray.xcell1.bot1) v(xdut.xarray.xcell1.top1) v(xdut.xarray.xcell2.top1) v(xdut.split0)
+save v(xdut.split1) v(xdut.split2) v(xdut.split3) v(xdut.lo1) v(xdut.lo2) v(xdut.vbp) v(rst_n)
 run
 let vpin = v(pin)
 let iin = i(vsense)
@@ -44,6 +45,6 @@ let rel = v(xdut.xstarter.rel)
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt vpin iin v(vout) ck vosc run rel
-wrdata nodes.txt v(xdut.xarray.n1) v(xdut.xarray.o2) v(xdut.xarray.i3) v(xdut.phi1) v(xdut.xarray.xcell1.bot1) v(xdut.xarray.xcell1.top1) v(xdut.xarray.xcell2.top1) v(xdut.split0)
+wrdata nodes.txt v(xdut.xarray.n1) v(xdut.xarray.o2) v(xdut.xarray.i3) v(xdut.phi1) v(xdut.xarray.xcell1.bot1) v(xdut.xarray.xcell1.top1) v(xdut.xarray.xcell2.top1) v(xdut.split0) v(xdut.split1) v(xdut.split2) v(xdut.split3) v(xdut.lo1) v(xdut.lo2) v(xdut.vbp) v(rst_n)
 .endc
 .end

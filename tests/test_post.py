@@ -199,6 +199,62 @@ def test_step_without_clock_fails():
         dict(post("step").figures(record))
 
 
+def ramped_end(record, drift_pct):
+    """Step record whose last 20 us are a line on which the last 10 us mean moves by drift_pct of itself."""
+    t = record["time"]
+    start = t[-1] - 20e-6
+    level = record["v(vout)"][-1]
+    # the window means sit at start + 5 us and start + 15 us
+    fraction = drift_pct / 100
+    slope = fraction * level / (10e-6 - 15e-6 * fraction)
+    record["v(vout)"] = np.where(t > start, level + slope * (t - start), record["v(vout)"])
+    return record
+
+
+def test_step_reports_drift_of_a_settled_record():
+    found = dict(post("step").figures(step_record(tau=8e-6, final=1.2, delay=2e-6)))
+
+    # mean of 1.2 (1 - exp(-(t - 3 us) / 8 us)) over a window, in us from the rise
+    def mean(start, stop):
+        return 1.2 * (1 - 8 / (stop - start) * (math.exp(-start / 8) - math.exp(-stop / 8)))
+
+    last = mean(67, 77)
+    assert found["vout_drift_pct"] == pytest.approx((last - mean(57, 67)) / last * 100, rel=0.02)
+
+
+def test_step_refuses_a_record_that_ends_still_rising():
+    found = {}
+    # tau of 30 us: over the last 10 us of an 80 us record the mean still rises by about 2.5%
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        for name, value in post("step").figures(step_record(tau=30e-6, delay=0.0)):
+            found[name] = value
+    assert found["vout_drift_pct"] > 2
+    assert "t90_us" not in found
+
+
+@pytest.mark.parametrize("drift_pct", [0.3, -0.3])
+def test_step_accepts_a_drift_under_half_a_percent(drift_pct):
+    found = dict(post("step").figures(ramped_end(step_record(tau=8e-6), drift_pct)))
+    assert found["vout_drift_pct"] == pytest.approx(drift_pct, rel=0.02)
+    assert "t90_us" in found
+
+
+@pytest.mark.parametrize("drift_pct", [0.6, -0.6])
+def test_step_refuses_a_drift_over_half_a_percent(drift_pct):
+    found = {}
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        for name, value in post("step").figures(ramped_end(step_record(tau=8e-6), drift_pct)):
+            found[name] = value
+    assert found["vout_drift_pct"] == pytest.approx(drift_pct, rel=0.02)
+
+
+def test_step_refuses_a_record_shorter_than_two_windows():
+    record = step_record()
+    short = record["time"] < 15e-6
+    with pytest.raises(measure.MeasureError, match="outside the record"):
+        dict(post("step").figures({name: values[short] for name, values in record.items()}))
+
+
 def test_step_refuses_settling_below_the_output_range():
     found = {}
     record = step_record(final=0.15)

@@ -8,6 +8,7 @@ import measure  # noqa: E402
 
 STEP_AT = 1e-6
 SETTLED_OVER = 10e-6
+SETTLED_DRIFT_PCT = 0.5
 SNAPSHOT_AT = 10e-6
 LOWEST_OUTPUT = 1.0
 AFTER_RELEASE = 20e-6
@@ -41,6 +42,11 @@ def figures(data):
     vout = data["v(vout)"]
     settled = measure.average(t, vout, t[-1] - SETTLED_OVER, t[-1])
     yield "vout_settled", settled
+    if settled <= 0:
+        raise measure.MeasureError(f"the output ends at {settled:.3f} V")
+    before = measure.average(t, vout, t[-1] - 2 * SETTLED_OVER, t[-1] - SETTLED_OVER)
+    drift = (settled - before) / settled * 100
+    yield "vout_drift_pct", drift
     snapshot = STEP_AT + SNAPSHOT_AT
     vin = float(np.interp(snapshot, t, data["vpin"]))
     yield "vpin_10us", vin
@@ -62,6 +68,10 @@ def figures(data):
     # a settling time means nothing for an output that settles below the specification's range
     if settled < LOWEST_OUTPUT:
         raise measure.MeasureError(f"the output settles at {settled:.3f} V, below {LOWEST_OUTPUT} V, so it has no settling time")
+    # t90 read against an output still on its way is too short
+    if abs(drift) > SETTLED_DRIFT_PCT:
+        raise measure.MeasureError(f"the output still moves by {drift:+.2f}% over the last 10 us, so the record ends "
+                                   f"before it settles")
     t90 = measure.settle_time(t, vout, 0.9, STEP_AT, t[-1] - SETTLED_OVER)
     yield "vosc_min_mv", float(np.min(data["vosc"][(t > first_edge[0]) & (t < STEP_AT + t90)])) * 1e3
     yield "fclk_min_mhz", lowest_clock(t, data["ck"], vin / 2, first_edge[0], STEP_AT + t90) / 1e6
