@@ -56,7 +56,7 @@ cw4 bst2 0 0.2p
 .option method=gear
 
 * start the ring from one forced node rather than from its balanced point
-.ic v(xclk.rob)=0
+.ic v(xclk.xring.s1)=0
 
 .control
 set num_threads=1

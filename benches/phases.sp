@@ -4,9 +4,9 @@
 * ring swing near vosc: 0.355 V at ss, 0.29 V at tt, 0.22 V at ff
 .param swing={0.355 - 0.465 * (vdd - 0.36)}
 
-* two ring nodes a stage apart: rob is the complement of ro, one stage late
+* ring output and its complement from the ring's own inverter, a few percent of a period late
 vro ro0 0 PULSE(0 {swing} 1u 120n 120n 280n 800n)
-vrob rob0 0 PULSE({swing} 0 1.133u 120n 120n 280n 800n)
+vrob rob0 0 PULSE({swing} 0 1.03u 120n 120n 280n 800n)
 rro ro0 ro 100k
 rrob rob0 rob 100k
 cro ro 0 4f

@@ -71,14 +71,14 @@ N -240 -60 -220 -60 {}
 N -180 -90 -180 -160 {}
 C {lab_pin.sym} -180 -60 0 1 {name=l4 sig_type=std_logic lab=vin}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -180 60 0 0 {name=R4
-L=20
+L=30
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 N -180 -30 -180 30 {}
 C {lab_pin.sym} -200 60 0 1 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 90 0 1 {name=l6 sig_type=std_logic lab=vosc}
-T {4S path: lowest drop at ss, 0.36 V} -460 230 0 0 0.2 0.2 {}
+T {4S path: lowest drop at ss, 0.36 V; R4 limits the feed in reset at ff, 0.65 V, which sets the clock ceiling} -460 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -60 0 0 {name=R3
 L=68
 model=res_xhigh_po_0p35
@@ -319,7 +319,7 @@ N 1720 150 1720 200 {}
 C {lab_pin.sym} 1680 120 0 0 {name=l36 sig_type=std_logic lab=sel2}
 C {lab_pin.sym} 1720 120 0 1 {name=l37 sig_type=std_logic lab=vss}
 T {MH4 joins the shunt while the 4S or 3S path is selected. The controller's reset holds the 4S path at any input,} 1500 410 0 0 0.2 0.2 {}
-T {so at ff, 0.65 V its feed gives about 3 uA, and 3S at ff with the n-well low needs it too; the 2S feed is weaker than its leakage} 1500 430 0 0 0.2 0.2 {}
+T {so at ff, 0.65 V its feed gives about 2.5 uA, and 3S at ff with the n-well low needs it too; the 2S feed is weaker than its leakage} 1500 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1840 120 0 0 {name=MSH3
 W=10
 L=0.35

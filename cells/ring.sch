@@ -120,6 +120,7 @@ N 420 90 420 140 {}
 C {lab_pin.sym} 420 -60 0 1 {name=l5 sig_type=std_logic lab=nwell}
 C {lab_pin.sym} 420 60 0 1 {name=l6 sig_type=std_logic lab=vref}
 N 20 0 180 0 {}
+C {lab_pin.sym} 100 0 1 0 {name=l8 sig_type=std_logic lab=s1}
 N 220 0 380 0 {}
 N 420 0 480 0 {}
 N 480 0 480 200 {}
@@ -127,12 +128,53 @@ N 480 200 -60 200 {}
 N -60 200 -60 0 {}
 N -60 0 -20 0 {}
 C {lab_pin.sym} 480 0 0 1 {name=l7 sig_type=std_logic lab=ro}
-C {lab_pin.sym} 20 0 0 1 {name=l8 sig_type=std_logic lab=rob}
 T {L = 0.35 um nfet: at ss, 0 C it gives five times the current of L = 0.15 um for the same width} -60 240 0 0 0.2 0.2 {}
-T {rob is stage 1's output, the complement of ro one stage late} -60 270 0 0 0.2 0.2 {}
+T {rob comes from its own inverter on ro: stage 1's output lags ro's complement by a sixth of a period, which held ck high for two thirds of it} -60 270 0 0 0.2 0.2 {}
 N 20 -140 220 -140 {}
 N 220 -140 420 -140 {}
 C {lab_pin.sym} 20 -140 0 0 {name=l9 sig_type=std_logic lab=vosc}
 N 20 140 220 140 {}
 N 220 140 420 140 {}
 C {lab_pin.sym} 20 140 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -60 0 0 {name=MP4
+W=1.26
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 60 0 0 {name=MN4
+W=0.84
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 660 -30 660 0 {}
+N 660 0 660 30 {}
+N 620 -60 620 0 {}
+N 620 0 620 60 {}
+N 660 -90 660 -140 {}
+N 660 90 660 140 {}
+N 420 -140 660 -140 {}
+N 420 140 660 140 {}
+N 480 0 620 0 {}
+N 660 0 720 0 {}
+C {lab_pin.sym} 660 -60 0 1 {name=l11 sig_type=std_logic lab=nwell}
+C {lab_pin.sym} 660 60 0 1 {name=l12 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 720 0 0 1 {name=l13 sig_type=std_logic lab=rob}
+T {pull-up wide: its rise resets the level shifter; input about the shifter's 2 um gate, which stage 1 no longer drives} 560 -200 0 0 0.2 0.2 {}

@@ -108,7 +108,7 @@ Findings R1 to R19 come from the review of the plan before design work, R20 to R
      - Boost phases level-shifted from the VIN-domain phases trail the pump edges by 250 ns at ss.
      - The phases are made on VOUT after the level shifter, and noc closes each edge on the sensed turn-off of the other line.
      - phases and clock benches, gap and boost margin at 10 and 90% of the rail
-     - Met at the sign-off corners in the chain's development runs (gap 7.5 to 19.5 ns, margin 7.1 to 18.7 ns); missed in one of ten mismatch samples at ss with the rail at 0.8 V (-9.1 ns, phases_margin_slow, pending) and at the ff, 70 C, 0.36 V crossing (-4.6 ns, doc/crossings.md).
+     - Met at the sign-off corners in the chain's development runs (gap 7.5 to 19.5 ns, margin 7.1 to 18.7 ns); with rob from its own inverter (R25) the ten mismatch samples at ss give a margin of 17.0 to 20.1 ns with the rail at 0.8 V (phases bench, development run); missed at the ff, 70 C, 0.36 V crossing (-4.6 ns, doc/crossings.md, run before that change).
    * - R17
      - major
      - Charge sharing into small bootstraps leaves too little drive, and 2S at 0.36 V collapses.
@@ -157,6 +157,12 @@ Findings R1 to R19 come from the review of the plan before design work, R20 to R
      - The ring's p-wells sit on VREF (0.30 V).
      - clock bench at each corner, vosc spread and f_ratio
      - vosc spread 32.8, 33.7 and 53.0 mV and f_ratio 1.61, 1.97 and 3.03 at ss, tt and ff (clock bench, development runs); the ff spread is over the 40 mV budget while f_ratio holds.
+   * - R25
+     - major
+     - Start at tt after a 0.45 V step: t90 53.7 us, ck high 80% of a period.
+     - rob from its own inverter; R4 30 um holds the ff ceiling.
+     - step_settle_typical
+     - 43.9 us (development run).
    * - S1
      - major
      - At ss, 0 C and 0.36 V into 10 uA nothing starts from rest.

@@ -69,7 +69,7 @@ def clock_deck(point):
             lines.append(f"xn{line}{k} 0 {line}{k} 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 "
                          f"ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=12 m=12")
             lines.append(f"cw{line}{k} {line}{k} 0 0.2p")
-        lines.append(f".ic v(xclk{k}.rob)=0 v(vg{k})={vin + min(vout, 1.1)}")
+        lines.append(f".ic v(xclk{k}.xring.s1)=0 v(vg{k})={vin + min(vout, 1.1)}")
         saves += [f"v(ck{k})", f"i(vcin{k})", f"i(vcout{k})", f"i(vdrv{k})", f"i(vvgin{k})", f"v(vin{k})"]
     lines += [".control", "set num_threads=1", "save " + " ".join(saves), "tran 2n 16u uic",
               "set wr_singlescale", "set wr_vecnames", "wrdata data.txt " + " ".join(saves), ".endc", ".end"]

@@ -169,3 +169,19 @@ Each item below is one recorded attempt on the rows named; the runs are developm
 
 - **tt.** The step from 0.37 to 0.65 V at 10 uA in 4S peaks at 2.003 V with ovskip working (2.160 V before its capacitor change), over the 1.95 V limit by 53 mV; the overshoot is the phases already in flight while the comparator decides (about 1 us at 0.1 V/us). Not mended.
 - **ff.** The same step, and the no-load ramp from 0.36 to 0.40 V, end with the output near 3.4 V: in the ramp VOUT rises 2.2 V in 0.3 us while the pin supplies 130 uA, and after the step it holds 3.39 V into 10 uA while 51 uA flows back into the source. No element of the bench can supply that energy, so the state is either a simulator fault or a path not understood; it was found in the last runs of this pass and is not explained.
+
+## Fifth pass: start after a 0.45 V source step
+
+### Settling read too early (rows step_settle, step_settle_typical)
+
+- **Cause.** The step bench recorded 70 us and took the mean of its last 10 us as the settled output. At tt the output still rose by about 5 mV/us there, so t90 was read against about 1.29 V instead of the 1.36 to 1.37 V that it settles at. A 150 us record of the same deck at tt gives t90 = 53.7 us against 1.360 V (development run).
+- **Fix.** The deck records 120 us, and the post refuses a record whose last 10 us mean moves by more than 0.5% against the 10 us before it.
+
+### Slow start at tt (rows step_settle, step_settle_typical)
+
+- **Cause.** The level shifter sets on the rise of the ring's ro and resets on the rise of rob, which was stage 1's output and so rises a sixth of a period after ro falls. With the shifter's own skew, ck stayed high for about 80% of the period with the output at 1.0 V (phi1 high 620 ns and phi2 120 ns of 790 ns) and about 70% at 1.36 V. Every cell then has one short half, and in 4S at 0.36 V, tt, 10 uA the array delivered 11.1 uA net at 1.02 V, where the array bench with symmetric phases gives 20 uA (probe runs of the whole bench with the output-domain currents split, development). 4S therefore rose from 1.0 V at about 10 mV/us, and it was reached only 36 us after the step, after two 8-clock debounces on a 0.5 to 0.7 MHz clock.
+- **Attempt 1, not taken.** The controller stepped on two clocks after each step towards a request already debounced. 4S came at 30 us instead of 36.5 us, but from 0.94 V, where 4S rises more slowly than 3S, and the output reached 1.224 V only about 60 us after the step (80 us development record, tt).
+- **Attempt 2, not taken.** The same with a debounce of 4 clocks: 4S at 28 us, 1.224 V reached about 55 us after the step (80 us development record, tt).
+- **Attempt 3, taken.** rob now comes from its own inverter on ro (pfet 1.26 um, nfet 0.84 um), so the shifter's set and reset sit half a period apart plus a short inverter delay. phi2 is high for 170 ns (from 120 ns) at 1.1 V, and 4S at 0.36 V, tt, 10 uA gives 1.120 V at 1.345 MHz (from 1.023 V at 1.235 MHz). The step bench at tt gives t90 = 46.3 us against 1.368 V (drift +0.18%, 120 us record); with attempt 1 added, 46.9 us, so the controller stays as it was. phases_margin_slow at ss gives 17.0 to 20.1 ns over ten samples (was -9.1 to 20.0 ns), with the phases bench's rob input moved to match.
+- **What the inverter broke, and its fix.** With every ring cycle passed, the clock bench at ff gives 3.31 MHz in the reset state (4S path at 0.65 V, 1.0 V rail) against the 3 MHz ceiling; the old shifter had held it at 2.68 MHz by merging cycles. MH4 at 720 and 1440 um (from 360) stopped the clock in 3S at 0.36 V at ff, and 1440 um also slowed 4S at 0.36 V at ff to 1.05 MHz and lowered the tt step's settled output to 1.313 V, so MH4 stays at 360 um. R4 at a length of 30 um (from 20 um) limits the reset-state feed instead: a point deck of the chain at ff, 0.65 V, 1.0 V rail gives 3.34, 2.65, 2.44 and 2.16 MHz for 20, 30, 40 and 60 um, and at ss, 4S, 0.36 V 1.46, 1.43 and 1.40 MHz for 20, 30 and 40 um. Taken at 30 um: the clock bench at ff gives 2.645 MHz at most (the reset state, 1.0 V rail) and a ratio of 1.77; at ss the 4S floor is 1.394 MHz and the ratio 1.98; the step bench at tt gives t90 = 43.9 us against 1.379 V (drift +0.40%); the whole bench gives 1.360 V at tt and 1.289 V at ff at 0.36 V in 4S. The whole bench at 0.5 V gives 28.2% at ss and 26.5% at ff, and 1.196 V in 2S held at 0.445 V at ff (the last three with R4 at 20 um, which the 2S path does not pass through). All development runs.
+- **Open.** The shifter's own skew remains (ck high for about 73% of the period at 1.1 V). The ss and ff starts were not worked on in this pass beyond a starter attempt that was stopped before it gave any figure.
