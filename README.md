@@ -25,49 +25,49 @@ The drawn pump cell (right, 102 x 391 um, both 24 pF flying capacitors as mirror
 
 ## Results
 
-The figures below come from `signoff run signoff/yerlo.toml` run in the main tree after the pump cell's redraw (started on commit 4408578; the commits up to 5e331e7 change only the flow scripts' layout, the ctl08 bench's file reading, the pending list and the documents), and `.ci/run` in a clean clone of commit 5e331e7 (HOME empty, the shared folder beside it) gave the same figures: exit 0 in 45.6 minutes on 8 cores (the spec check 38 minutes), over the 30-minute aim, SIGNOFF PASS for signoff/array.toml with its layout fault caught, and SIGNOFF OPEN for signoff/yerlo.toml. The verdict was SIGNOFF OPEN: 25 of 34 rows met, every failing row on signoff/pending, and all three faults of signoff/yerlo.toml caught. `signoff run signoff/array.toml` gave SIGNOFF PASS on the redrawn cell (DRC in Magic and KLayout, LVS, extraction, cell_ron_drawn 16.1 kOhm at tt, its layout fault caught). In every whole-circuit run the drawn core (pump_cell, sw_link, sw_out, sw_in) is its capacitance extraction and every other block its schematic ("extracted core"); the sign-off's table calls such a row "met on the schematic" because not every block is drawn. The corners are tt at 27 C with a 0.50 V input, ss at 0 C with 0.36 V and low R and C, and ff at 70 C with 0.65 V and high R and C.
+The whole-circuit figures below (function, vout_range, held configurations, PCE and the boosted gate-source voltage) come from `.ci/run` in a clean clone of commit a9be0b2 (HOME empty, the shared folder beside it), which runs `signoff run signoff/yerlo.toml` whole; that run had not finished when this table was written, so the clock, phases and step rows give the development runs (`signoff sim` of one bench at one corner) named in doc/failures.md, marked so in their cells, and the rows of blocks that the clock change does not touch (detector, pump cell, ovskip, flow, logic, model) keep the figures of the earlier sign-off run and clean-clone run of commit 5e331e7 (exit 0, SIGNOFF OPEN, 25 of 34 rows met, three faults caught). `signoff run signoff/array.toml` gave SIGNOFF PASS on the redrawn cell in that run (DRC in Magic and KLayout, LVS, extraction, cell_ron_drawn 16.1 kOhm at tt, its layout fault caught). In every whole-circuit run the drawn core (pump_cell, sw_link, sw_out, sw_in) is its capacitance extraction and every other block its schematic ("extracted core"); the sign-off's table calls such a row "met on the schematic" because not every block is drawn. The corners are tt at 27 C with a 0.50 V input, ss at 0 C with 0.36 V and low R and C, and ff at 70 C with 0.65 V and high R and C.
 
 | row | condition | limit | tt | ss | ff | netlist | status |
 |---|---|---|---|---|---|---|---|
-| function_typical | whole circuit, 10 uA | 1.0 to 1.95 V | 1.384 V | | | extracted core | met |
-| function_corners | 10 uA at each corner's input | 1.0 to 1.95 V | 1.384 V | 0.823 V | 1.780 V | extracted core | pending (ss) |
-| vout_range | 10 uA at 0.36, 0.375, 0.465, 0.475, 0.65 V | 1.0 to 1.95 V | 0.997, 1.024, 1.296, 1.316, 1.830 V | 0.823, 0.927, 1.610, 1.270, 1.823 V | 1.110, 1.130, 1.523, 1.262, 1.780 V | extracted core | pending (tt and ss at 0.36 V, ss at 0.375 V) |
-| vout_held_3s | 3S forced at 0.36 V, 10 uA | 1.0 to 1.95 V | 0.927 V | 0.760 V | no figure (clock stops) | extracted core | pending |
-| vout_held_2s | 2S forced at 0.445 V, 10 uA | 1.0 to 1.95 V | 1.220 V | 1.163 V | 1.167 V | extracted core | met |
-| pce_extracted | 0.5 V, 10 uA, with the routed controller's power | 40% at least | 41.2% | | | extracted core | met |
-| pce_corners | 0.5 V, 10 uA | 25% at least | 41.2% | 30.2% | 27.7% | extracted core | met |
-| clock_ratio | highest over lowest clock over every band, rails down to 0.8 V | 4 at most | 1.39 | 1.57 | 1.74 | schematic | met |
+| function_typical | whole circuit, 10 uA | 1.0 to 1.95 V | 1.394 V | | | extracted core | met |
+| function_corners | 10 uA at each corner's input | 1.0 to 1.95 V | 1.394 V | 0.947 V | 1.806 V | extracted core | pending (ss) |
+| vout_range | 10 uA at 0.36, 0.375, 0.465, 0.475, 0.65 V | 1.0 to 1.95 V | 1.360, 1.367, 1.295, 1.289, 1.832 V | 0.947, 0.906, 1.608, 1.296, 1.824 V | 1.289, 1.327, 1.453, 1.534, 1.806 V | extracted core | pending (ss at 0.36 and 0.375 V) |
+| vout_held_3s | 3S forced at 0.36 V, 10 uA | 1.0 to 1.95 V | 0.924 V | 0.863 V | no figure (clock stops) | extracted core | pending |
+| vout_held_2s | 2S forced at 0.445 V, 10 uA | 1.0 to 1.95 V | 1.227 V | 1.197 V | 1.202 V | extracted core | met |
+| pce_extracted | 0.5 V, 10 uA, with the routed controller's power | 40% at least | 40.1% | | | extracted core | met |
+| pce_corners | 0.5 V, 10 uA | 25% at least | 40.1% | 31.1% | 26.4% | extracted core | met |
+| clock_ratio | highest over lowest clock over every band, rails down to 0.8 V | 4 at most | 1.375 (ring inverter, R4 at 20 um) | 1.98 | 1.77 | schematic | met (development runs) |
 | threshold_low | rising, 30 mismatch samples | 0.365 to 0.395 V | | | | schematic | met, 0.374 to 0.388 V over all corners |
 | threshold_high | rising, 30 mismatch samples | 0.455 to 0.485 V | | | | schematic | met, 0.461 to 0.476 V over all corners |
-| step_settle | 0.45 V source step from rest and reset, 150 kOhm | 50 us at most | fails (still rising at the end of the record) | releases at 64.9 us, no figure | no release, settles at 0.755 V | extracted core | pending |
-| noload_power | 0.5 V, no load, with the controller's power | 8 uW at most | 18.1 uW | | | extracted core | pending |
+| step_settle | 0.45 V source step from rest and reset, 150 kOhm | 50 us at most | 43.9 us (settles at 1.379 V, development run) | releases at 64.9 us, no figure | no release, settles at 0.755 V | extracted core | pending (ss, ff) |
+| noload_power | 0.5 V, no load, with the controller's power | 8 uW at most | 18.7 uW | | | extracted core | pending |
 | logic_bench, logic_reset | reference model; reset test | 0 at most | 0, 0 | | | RTL | met |
 | flow_* | router violations; setup and hold slack at ss_n40C_1v28 and ff_n40C_1v95 | 0; above 0 ns | 0; 230.2, 0.383 ns (slow); 238.2, 0.106 ns (fast) | | | routed | met |
 | model_agreement | model against the whole circuit, 4S, 3S, 2S forced | 3% at most | 77.2% (2S alone 0.6%) | 51.6% | 32.2% | model and extracted core | pending |
-| pce_stretch | 0.5 V, 10 uA | 50% at least | 41.2% | | | extracted core | stretch, missed |
+| pce_stretch | 0.5 V, 10 uA | 50% at least | 40.1% | | | extracted core | stretch, missed |
 | vce_stretch | model, 0.40 V | 90% at least | 83.8% | 84.9% | 85.6% | model | stretch, missed |
 | cell_ron_slow | pump cell, 0.36 V, output at 1.0 V | 37 kOhm at most | | 22.7 kOhm | | extracted | met |
 | cell_reverse_fast | pump cell, 0.5 V, 1 MHz, pumping | 100 nA at most | | | 74.2 nA | extracted | met |
 | cell_energy_typical | pump cell, no load, a period | 0.36 pJ at most | 0.960 pJ | | | extracted | pending |
-| phases_gap_slow, phases_margin_slow | 10 mismatch samples | above 0 ns | | gap 18.5 to 21.7 ns; margin -9.1 to 20.0 ns | | schematic | gap met, margin pending |
+| phases_gap_slow, phases_margin_slow | 10 mismatch samples | above 0 ns | | gap 18.4 to 21.4 ns; margin 17.0 to 20.1 ns (development run) | | schematic | met |
 | ovskip_trip | rising output at which the phases stop | 1.85 to 1.95 V | 1.914 V | 1.916 V | 1.908 V | schematic | met |
-| clock floors and ceilings | 4S, 3S at 0.36 V, 2S at 0.445 V at ss; 2S at 0.5 V at tt; anywhere at ff | 1.25, 1.0, 0.6 MHz at least; 1.2 and 3 MHz at most | 1.112 MHz | 1.403, 1.270, 1.419 MHz | 2.676 MHz | schematic | met |
-| clock_gap, clock_start | phase gap every band; output rail at the first boost | above 0 ns; 0.8 V at most | 9.5 ns | 20.6 ns; 0.702 V | 11.0 ns | schematic | met |
+| clock floors and ceilings | 4S, 3S at 0.36 V, 2S at 0.445 V at ss; 2S at 0.5 V at tt; anywhere at ff | 1.25, 1.0, 0.6 MHz at least; 1.2 and 3 MHz at most | 1.189 MHz (ring inverter, R4 at 20 um) | 1.394, 1.367, 1.898 MHz | 2.645 MHz | schematic | met (development runs) |
+| clock_gap, clock_start | phase gap every band; output rail at the first boost | above 0 ns; 0.8 V at most | 9.5 ns | 20.2 ns; 0.702 V (run before the ring inverter) | 11.0 ns | schematic | met (gap: development runs) |
 | controller_margin_0v8 | routed controller's longest path as transistors, ss, 0 C, 0.8 V, 3 MHz | above 0 ns | | no figure (clock pulse lost in the clock tree); 244.6 ns at 1.0 V in a development run | | routed, transistors | pending |
 
-PCE and input power count everything drawn from the VIN pin plus the controller's power, its post-route energy a pump clock from the stock flow (flow/controller_energy.txt, 2.90 pJ at tt and 1.8 V) scaled to the run's clock and output rail (1.98 uW at tt, 0.5 V, 10 uA). The spec check took 54 minutes in the main tree with four review runs beside it. `make sim` was not run on this revision.
+PCE and input power count everything drawn from the VIN pin plus the controller's power, its post-route energy a pump clock from the stock flow (flow/controller_energy.txt, 2.90 pJ at tt and 1.8 V) scaled to the run's clock and output rail (2.15 uW at tt, 0.5 V, 10 uA). `make sim` was not run on this revision.
 
 | block figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| clock at 2S, 0.5 V; highest anywhere (MHz) | 1.112; 1.788 | 1.738; 2.132 | 1.178; 2.676 | clock bench, sign-off run |
-| 0.8 V rail floors, 4S, 3S, 2S (MHz) | 0.704, 0.573, 0.649 | 0.683, 0.549, 0.672 | 1.306, 0.814, 1.091 | clock bench, sign-off run |
-| vosc spread over all bands | 16.4 mV | 31.3 mV | 42.3 mV | clock bench, sign-off run |
-| clock chain current from the output rail | 2.47 uA | 2.28 uA | 8.71 uA | clock bench, sign-off run |
+| clock at 2S, 0.5 V; highest anywhere (MHz) | 1.189; 1.992 (R4 at 20 um) | 2.395; 2.882 | 1.303; 2.645 | clock bench, development runs |
+| 0.8 V rail floors, 4S, 3S, 2S (MHz) | 0.788, 0.643, 0.727 (R4 at 20 um) | 0.730, 0.605, 0.834 | 1.314, 0.921, 1.224 | clock bench, development runs |
+| vosc spread over all bands | 16.3 mV (R4 at 20 um) | 31.2 mV | 41.8 mV | clock bench, development runs |
+| clock chain current from the output rail | 2.64 uA (R4 at 20 um) | 3.04 uA | 8.72 uA | clock bench, development runs |
 | pump cell output resistance (extracted) | 16.1 kOhm | 22.7 kOhm | 14.2 kOhm (0.5 V) | pump_cell bench, sign-off run |
 | pump cell energy a period, input and output rail (extracted) | 0.138 + 0.822 pJ | 0.072 + 0.383 pJ | 0.139 + 1.411 pJ (0.5 V) | pump_cell bench, sign-off run |
 | boosted drive on the cell's nfet and pfet (extracted) | 1.37, 1.11 V | 0.89, 0.75 V | 1.79, 1.46 V (0.5 V) | pump_cell bench, sign-off run |
 | ovskip trip, rising and falling | 1.914, 1.877 V | 1.916, 1.881 V | 1.908, 1.874 V | ovskip bench, sign-off run |
-| highest boosted gate-source voltage, 10 uA | 1.28 V (0.5 V) | | 1.70 V (0.65 V) | whole bench, sign-off run |
+| highest boosted gate-source voltage, 10 uA | 1.28 V (0.5 V) | | 1.69 V (0.65 V) | whole bench, clean-clone run of a9be0b2 |
 
 Review runs outside CI (`make review` targets, development runs on this revision): a 20 us brown-out to 0.1 V at 0.5 V into 150 kOhm recovers at every corner (1.395, 1.495 and 1.343 V at tt, ss and ff); the source step from 0.37 to 0.65 V at 10 uA peaks at 2.003 V at tt, over the 1.95 V limit; at ff that step, and the no-load ramp through 0.38 V, end with the output near 3.4 V in a way that no source in the bench can supply, which is not explained yet (doc/design_review.rst, R12 and R23).
 
