@@ -25,7 +25,7 @@ The drawn pump cell (right, 102 x 391 um, both 24 pF flying capacitors as mirror
 
 ## Results
 
-The whole-circuit figures below (function, vout_range, held configurations, PCE and the boosted gate-source voltage) come from `.ci/run` in a clean clone of commit a9be0b2 (HOME empty, the shared folder beside it), which runs `signoff run signoff/yerlo.toml` whole; that run had not finished when this table was written, so the clock, phases and step rows give the development runs (`signoff sim` of one bench at one corner) named in doc/failures.md, marked so in their cells, and the rows of blocks that the clock change does not touch (detector, pump cell, ovskip, flow, logic, model) keep the figures of the earlier sign-off run and clean-clone run of commit 5e331e7 (exit 0, SIGNOFF OPEN, 25 of 34 rows met, three faults caught). `signoff run signoff/array.toml` gave SIGNOFF PASS on the redrawn cell in that run (DRC in Magic and KLayout, LVS, extraction, cell_ron_drawn 16.1 kOhm at tt, its layout fault caught). In every whole-circuit run the drawn core (pump_cell, sw_link, sw_out, sw_in) is its capacitance extraction and every other block its schematic ("extracted core"); the sign-off's table calls such a row "met on the schematic" because not every block is drawn. The corners are tt at 27 C with a 0.50 V input, ss at 0 C with 0.36 V and low R and C, and ff at 70 C with 0.65 V and high R and C.
+The whole-circuit figures below (function, vout_range, held configurations, PCE, the step and the boosted gate-source voltage) come from `.ci/run` in a clean clone of commit a9be0b2 (HOME empty, the shared folder beside it), which runs `signoff run signoff/yerlo.toml` whole; that run had not finished when this table was written, so the clock and phases rows give the development runs (`signoff sim` of one bench at one corner) named in doc/failures.md, marked so in their cells, and the rows of blocks that the clock change does not touch (detector, pump cell, ovskip, flow, logic, model) keep the figures of the earlier sign-off run and clean-clone run of commit 5e331e7 (exit 0, SIGNOFF OPEN, 25 of 34 rows met, three faults caught). `signoff run signoff/array.toml` gave SIGNOFF PASS on the redrawn cell in that run (DRC in Magic and KLayout, LVS, extraction, cell_ron_drawn 16.1 kOhm at tt, its layout fault caught). In every whole-circuit run the drawn core (pump_cell, sw_link, sw_out, sw_in) is its capacitance extraction and every other block its schematic ("extracted core"); the sign-off's table calls such a row "met on the schematic" because not every block is drawn. The corners are tt at 27 C with a 0.50 V input, ss at 0 C with 0.36 V and low R and C, and ff at 70 C with 0.65 V and high R and C.
 
 | row | condition | limit | tt | ss | ff | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The whole-circuit figures below (function, vout_range, held configurations, PCE 
 | clock_ratio | highest over lowest clock over every band, rails down to 0.8 V | 4 at most | 1.375 (ring inverter, R4 at 20 um) | 1.98 | 1.77 | schematic | met (development runs) |
 | threshold_low | rising, 30 mismatch samples | 0.365 to 0.395 V | | | | schematic | met, 0.374 to 0.388 V over all corners |
 | threshold_high | rising, 30 mismatch samples | 0.455 to 0.485 V | | | | schematic | met, 0.461 to 0.476 V over all corners |
-| step_settle | 0.45 V source step from rest and reset, 150 kOhm | 50 us at most | 43.9 us (settles at 1.379 V, development run) | releases at 64.9 us, no figure | no release, settles at 0.755 V | extracted core | pending (ss, ff) |
+| step_settle | 0.45 V source step from rest and reset, 150 kOhm | 50 us at most | 43.9 us (settles at 1.379 V) | releases at 71.7 us, still rising at 120 us (1.204 V), no figure | no release, ends at 0.747 V | extracted core | pending (ss, ff) |
 | noload_power | 0.5 V, no load, with the controller's power | 8 uW at most | 18.7 uW | | | extracted core | pending |
 | logic_bench, logic_reset | reference model; reset test | 0 at most | 0, 0 | | | RTL | met |
 | flow_* | router violations; setup and hold slack at ss_n40C_1v28 and ff_n40C_1v95 | 0; above 0 ns | 0; 230.2, 0.383 ns (slow); 238.2, 0.106 ns (fast) | | | routed | met |
