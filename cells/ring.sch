@@ -129,7 +129,7 @@ N -60 200 -60 0 {}
 N -60 0 -20 0 {}
 C {lab_pin.sym} 480 0 0 1 {name=l7 sig_type=std_logic lab=ro}
 T {L = 0.35 um nfet: at ss, 0 C it gives five times the current of L = 0.15 um for the same width} -60 240 0 0 0.2 0.2 {}
-T {rob comes from its own inverter on ro: stage 1's output lags ro's complement by a sixth of a period, which held ck high for two thirds of it} -60 270 0 0 0.2 0.2 {}
+T {rob comes from its own inverter on ro, so the level shifter's set and reset are half a period apart (doc/failures.md, slow start at tt)} -60 270 0 0 0.2 0.2 {}
 N 20 -140 220 -140 {}
 N 220 -140 420 -140 {}
 C {lab_pin.sym} 20 -140 0 0 {name=l9 sig_type=std_logic lab=vosc}
@@ -177,4 +177,4 @@ N 660 0 720 0 {}
 C {lab_pin.sym} 660 -60 0 1 {name=l11 sig_type=std_logic lab=nwell}
 C {lab_pin.sym} 660 60 0 1 {name=l12 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 720 0 0 1 {name=l13 sig_type=std_logic lab=rob}
-T {pull-up wide: its rise resets the level shifter; input about the shifter's 2 um gate, which stage 1 no longer drives} 560 -200 0 0 0.2 0.2 {}
+T {MP4, MN4 at the ring's L = 0.35 um; the pfet wider, because rob's rise resets the level shifter through its 2 um input gate} 560 -200 0 0 0.2 0.2 {}

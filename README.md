@@ -25,7 +25,7 @@ The drawn pump cell (right, 102 x 391 um, both 24 pF flying capacitors as mirror
 
 ## Results
 
-The whole-circuit figures below (function, vout_range, held configurations, PCE, the step and the boosted gate-source voltage) come from `.ci/run` in a clean clone of commit a9be0b2 (HOME empty, the shared folder beside it), which runs `signoff run signoff/yerlo.toml` whole; that run had not finished when this table was written, so the clock and phases rows give the development runs (`signoff sim` of one bench at one corner) named in doc/failures.md, marked so in their cells, and the rows of blocks that the clock change does not touch (detector, pump cell, ovskip, flow, logic, model) keep the figures of the earlier sign-off run and clean-clone run of commit 5e331e7 (exit 0, SIGNOFF OPEN, 25 of 34 rows met, three faults caught). `signoff run signoff/array.toml` gave SIGNOFF PASS on the redrawn cell in that run (DRC in Magic and KLayout, LVS, extraction, cell_ron_drawn 16.1 kOhm at tt, its layout fault caught). In every whole-circuit run the drawn core (pump_cell, sw_link, sw_out, sw_in) is its capacitance extraction and every other block its schematic ("extracted core"); the sign-off's table calls such a row "met on the schematic" because not every block is drawn. The corners are tt at 27 C with a 0.50 V input, ss at 0 C with 0.36 V and low R and C, and ff at 70 C with 0.65 V and high R and C.
+The whole-circuit figures below (function, vout_range, held configurations, PCE, the step, the clock chain, the phases and the boosted gate-source voltage) come from `.ci/run` in a clean clone of commit a9be0b2 (HOME empty, the shared folder beside it), which runs `signoff run signoff/yerlo.toml` whole; that run had not finished when this table was written (the controller, flow, model and fault checks were still running), and the rows of blocks that the clock change does not touch (detector, pump cell, ovskip, flow, logic, model) keep the figures of the earlier sign-off run and clean-clone run of commit 5e331e7 (exit 0, SIGNOFF OPEN, 25 of 34 rows met, three faults caught). `signoff run signoff/array.toml` gave SIGNOFF PASS on the redrawn cell in that run (DRC in Magic and KLayout, LVS, extraction, cell_ron_drawn 16.1 kOhm at tt, its layout fault caught). In every whole-circuit run the drawn core (pump_cell, sw_link, sw_out, sw_in) is its capacitance extraction and every other block its schematic ("extracted core"); the sign-off's table calls such a row "met on the schematic" because not every block is drawn. The corners are tt at 27 C with a 0.50 V input, ss at 0 C with 0.36 V and low R and C, and ff at 70 C with 0.65 V and high R and C.
 
 | row | condition | limit | tt | ss | ff | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -36,7 +36,7 @@ The whole-circuit figures below (function, vout_range, held configurations, PCE,
 | vout_held_2s | 2S forced at 0.445 V, 10 uA | 1.0 to 1.95 V | 1.227 V | 1.197 V | 1.202 V | extracted core | met |
 | pce_extracted | 0.5 V, 10 uA, with the routed controller's power | 40% at least | 40.1% | | | extracted core | met |
 | pce_corners | 0.5 V, 10 uA | 25% at least | 40.1% | 31.1% | 26.4% | extracted core | met |
-| clock_ratio | highest over lowest clock over every band, rails down to 0.8 V | 4 at most | 1.375 (ring inverter, R4 at 20 um) | 1.98 | 1.77 | schematic | met (development runs) |
+| clock_ratio | highest over lowest clock over every band, rails down to 0.8 V | 4 at most | 1.376 | 1.98 | 1.77 | schematic | met |
 | threshold_low | rising, 30 mismatch samples | 0.365 to 0.395 V | | | | schematic | met, 0.374 to 0.388 V over all corners |
 | threshold_high | rising, 30 mismatch samples | 0.455 to 0.485 V | | | | schematic | met, 0.461 to 0.476 V over all corners |
 | step_settle | 0.45 V source step from rest and reset, 150 kOhm | 50 us at most | 43.9 us (settles at 1.379 V) | releases at 71.7 us, still rising at 120 us (1.204 V), no figure | no release, ends at 0.747 V | extracted core | pending (ss, ff) |
@@ -49,20 +49,20 @@ The whole-circuit figures below (function, vout_range, held configurations, PCE,
 | cell_ron_slow | pump cell, 0.36 V, output at 1.0 V | 37 kOhm at most | | 22.7 kOhm | | extracted | met |
 | cell_reverse_fast | pump cell, 0.5 V, 1 MHz, pumping | 100 nA at most | | | 74.2 nA | extracted | met |
 | cell_energy_typical | pump cell, no load, a period | 0.36 pJ at most | 0.960 pJ | | | extracted | pending |
-| phases_gap_slow, phases_margin_slow | 10 mismatch samples | above 0 ns | | gap 18.4 to 21.4 ns; margin 17.0 to 20.1 ns (development run) | | schematic | met |
+| phases_gap_slow, phases_margin_slow | 10 mismatch samples | above 0 ns | | gap 18.4 to 21.4 ns; margin 17.0 to 20.1 ns | | schematic | met |
 | ovskip_trip | rising output at which the phases stop | 1.85 to 1.95 V | 1.914 V | 1.916 V | 1.908 V | schematic | met |
-| clock floors and ceilings | 4S, 3S at 0.36 V, 2S at 0.445 V at ss; 2S at 0.5 V at tt; anywhere at ff | 1.25, 1.0, 0.6 MHz at least; 1.2 and 3 MHz at most | 1.189 MHz (ring inverter, R4 at 20 um) | 1.394, 1.367, 1.898 MHz | 2.645 MHz | schematic | met (development runs) |
-| clock_gap, clock_start | phase gap every band; output rail at the first boost | above 0 ns; 0.8 V at most | 9.5 ns | 20.2 ns; 0.702 V (run before the ring inverter) | 11.0 ns | schematic | met (gap: development runs) |
+| clock floors and ceilings | 4S, 3S at 0.36 V, 2S at 0.445 V at ss; 2S at 0.5 V at tt; anywhere at ff | 1.25, 1.0, 0.6 MHz at least; 1.2 and 3 MHz at most | 1.189 MHz | 1.394, 1.367, 1.898 MHz | 2.645 MHz | schematic | met |
+| clock_gap, clock_start | phase gap every band; output rail at the first boost | above 0 ns; 0.8 V at most | 9.6 ns | 20.2 ns; 0.704 V | 11.0 ns | schematic | met |
 | controller_margin_0v8 | routed controller's longest path as transistors, ss, 0 C, 0.8 V, 3 MHz | above 0 ns | | no figure (clock pulse lost in the clock tree); 244.6 ns at 1.0 V in a development run | | routed, transistors | pending |
 
 PCE and input power count everything drawn from the VIN pin plus the controller's power, its post-route energy a pump clock from the stock flow (flow/controller_energy.txt, 2.90 pJ at tt and 1.8 V) scaled to the run's clock and output rail (2.15 uW at tt, 0.5 V, 10 uA). `make sim` was not run on this revision.
 
 | block figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| clock at 2S, 0.5 V; highest anywhere (MHz) | 1.189; 1.992 (R4 at 20 um) | 2.395; 2.882 | 1.303; 2.645 | clock bench, development runs |
-| 0.8 V rail floors, 4S, 3S, 2S (MHz) | 0.788, 0.643, 0.727 (R4 at 20 um) | 0.730, 0.605, 0.834 | 1.314, 0.921, 1.224 | clock bench, development runs |
-| vosc spread over all bands | 16.3 mV (R4 at 20 um) | 31.2 mV | 41.8 mV | clock bench, development runs |
-| clock chain current from the output rail | 2.64 uA (R4 at 20 um) | 3.04 uA | 8.72 uA | clock bench, development runs |
+| clock at 2S, 0.5 V; highest anywhere (MHz) | 1.189; 1.800 | 2.395; 2.882 | 1.303; 2.645 | clock bench, clean-clone run of a9be0b2 |
+| 0.8 V rail floors, 4S, 3S, 2S (MHz) | 0.739, 0.642, 0.727 | 0.730, 0.605, 0.834 | 1.314, 0.921, 1.224 | clock bench, clean-clone run of a9be0b2 |
+| vosc spread over all bands | 16.3 mV | 31.2 mV | 41.8 mV | clock bench, clean-clone run of a9be0b2 |
+| clock chain current from the output rail | 2.66 uA | 3.04 uA | 8.72 uA | clock bench, clean-clone run of a9be0b2 |
 | pump cell output resistance (extracted) | 16.1 kOhm | 22.7 kOhm | 14.2 kOhm (0.5 V) | pump_cell bench, sign-off run |
 | pump cell energy a period, input and output rail (extracted) | 0.138 + 0.822 pJ | 0.072 + 0.383 pJ | 0.139 + 1.411 pJ (0.5 V) | pump_cell bench, sign-off run |
 | boosted drive on the cell's nfet and pfet (extracted) | 1.37, 1.11 V | 0.89, 0.75 V | 1.79, 1.46 V (0.5 V) | pump_cell bench, sign-off run |
